@@ -4,7 +4,7 @@ LOGIC := build/logic
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic test lock signoff check clean
+.PHONY: all logic test lock plots signoff check clean
 
 all: logic
 
@@ -25,6 +25,11 @@ test:
 # The main job: one lock run at the typical corner
 lock: logic
 	signoff sim signoff/fll.toml lock --corner tt
+
+# The datasheet's lock curve, from the last make lock
+plots:
+	PYTHONPATH=. $(PYTHON) scripts/plot_lock.py build/signoff/fll.sim.lock/spec/lock/tt/lock.csv --vdd 1.2 \
+	  --title "lock bench, tt (1.2 V, 27 C), schematic, make lock" --out doc/lock_tt.png
 
 signoff: logic
 	signoff run signoff/fll.toml

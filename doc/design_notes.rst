@@ -148,6 +148,25 @@ VX/R loops oscillating
    inside the amplifier's swing. A larger sink on the VX side and less
    degeneration brought it from out of reach to 0.82 V.
 
+Lock bench
+----------
+
+Lock run stopped with "timestep too small"
+   The first tt run stopped at 13.9 us and the fast_hot run at 1.4 us, each
+   time with 0.5 ns steps in the middle of a VCO transition, after which no
+   smaller step converged. ngspice named the RST_N pin each time, and with more
+   capacitance on the pins it named a node of the reference instead, so the pin
+   was only where the failure showed. Looser tolerances, a node shunt, more
+   Newton iterations and a lower integration order did not cure it reliably.
+   A 0.25 ns step limit in the bench's transient did, at all three corners.
+   RST_N is also buffered in the logic now, so the pin drives one gate instead
+   of nine flip-flop resets.
+
+Lock run CPU time (open)
+   With the step limit, one lock run takes 25 min at tt and fast_hot and 45 min
+   at slow_cold on one thread, against the plan's 15 min. Most of the time goes
+   into the logic's kit cells and the VCO's edges.
+
 Logic and netlists
 ------------------
 
