@@ -37,21 +37,19 @@ RST_N ─► logic    FVC B ──► buffer B ──► VM2 ──┘          
 ## Results
 
 All figures below come from the schematic (no block is drawn yet), with estimated
-wire loads. "make lock" is `signoff sim signoff/fll.toml lock --corner tt`; the
-lock runs at slow_cold and fast_hot are hand runs of the same deck,
-`benches/lock.sp`, with the corner's kit sections, measured by `fll/lock.py`.
-The other benches ran through `signoff sim` at tt, and by hand at the other
-corners while the blocks were designed.
+wire loads, in one run of `make check` on a clean clone (the CI job), whose
+`signoff run signoff/fll.toml` ended SIGNOFF OPEN with every transistor row met.
+The lock figures are measured from the lock bench's waveforms by `fll/lock.py`.
 
 | Row (limit) | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|
-| locked_frequency (15.76 to 16.24 MHz) | 15.999 MHz | 16.042 MHz | 15.999 MHz | lock bench |
+| locked_frequency (15.76 to 16.24 MHz) | 15.998 MHz | 16.042 MHz | 15.999 MHz | lock bench |
 | lock_time (at most 10 us) | 5.5 us | 7.0 us | 6.0 us | lock bench |
 | step_overshoot (at most 15%) | 3.2% | 2.9% | 11.4% | lock bench |
 | supply_current (at most 600 uA, tt) | 167 uA | | | lock bench, mean 10 to 11 us |
 | buffer_phase_margin (at least 60 deg) | 81.4 deg | 89.1 deg | 74.3 deg | buffer_loop bench |
 | vref2_startup (at most 5 us) | 2.12 us | 2.19 us | 2.27 us | startup bench |
-| mismatch_error (3 sigma within 3%) | 0.93% | | | mismatch bench, 30 samples |
+| mismatch_error (3 sigma within 3%) | -0.72 to +0.94% | | | mismatch bench, 30 samples |
 | vco_temperature_drift (within 4%, tt) | -0.25% | | | vco_temp bench |
 | model_agreement (within 0.5%) | not built | | | |
 | locked_drift (stretch, within 1%) | not built | | | |
@@ -61,14 +59,15 @@ At slow_cold the loop has not fully settled 5 us after the reference step (it
 has moved 1.18% of the 2% by 16 us), so its overshoot figure is taken against
 a final value that is still rising, and the locked VCTRL there is 0.78 V,
 close to the amplifier's upper swing limit of 0.83 V. The fast_hot overshoot
-read 13.8% in a second hand run with a 0.1 ns step limit, so that figure
-depends on the solver's step by about 2 points.
+read 13.8% in a hand run of the same deck with a 0.1 ns step limit, so that
+figure depends on the solver's step by about 2 points.
 
 ![Lock run at tt](doc/lock_tt.png)
 
 The first lock run at tt took 25 minutes on one thread, the one at fast_hot
-25 minutes and the one at slow_cold 45 minutes, against a budget of 15 minutes.
-What is not met or not built yet is listed in `signoff/pending`.
+25 minutes and the one at slow_cold 45 minutes, against a budget of 15 minutes,
+and the whole CI job took 46 minutes on 8 cores. What is not met or not built
+yet is listed in `signoff/pending`.
 
 ## Setting up and running
 
