@@ -154,9 +154,9 @@ Lock bench
 Lock run stopped with "timestep too small"
    The first tt run stopped at 13.9 us and the fast_hot run at 1.4 us, each
    time with 0.5 ns steps in the middle of a VCO transition, after which no
-   smaller step converged. ngspice named the RST_N pin each time, and with more
-   capacitance on the pins it named a node of the reference instead, so the pin
-   was only where the failure showed. Looser tolerances, a node shunt, more
+   smaller step converged. ngspice named the RST_N pin in most runs, the REF
+   pin in runs with reltol=1e-3, and a node of the reference once the pins had
+   more capacitance, so the named node was only where the failure showed. Looser tolerances, a node shunt, more
    Newton iterations and a lower integration order did not cure it reliably.
    A 0.25 ns step limit in the bench's transient did, at all three corners.
    RST_N is also buffered in the logic now, so the pin drives one gate instead
@@ -164,8 +164,19 @@ Lock run stopped with "timestep too small"
 
 Lock run CPU time (open)
    With the step limit, one lock run takes 25 min at tt and fast_hot and 45 min
-   at slow_cold on one thread, against the plan's 15 min. Most of the time goes
-   into the logic's kit cells and the VCO's edges.
+   at slow_cold on one thread, against the plan's 15 min. The logic alone, run
+   by itself with its clocks from sources, took about 8 ms a time step against
+   about 19 ms for the whole loop; the rest was not broken down further.
+
+Mismatch bench
+--------------
+
+Offsets lost between analyses
+   The first deck computed the amplifier and buffer offsets with ``let`` in the
+   DC and operating-point analyses and used them after the transient, where
+   ngspice had moved to a new plot and the vectors were gone, so the total
+   printed empty. The offsets are now kept as control-language variables with
+   ``set`` and read back after the transient.
 
 Logic and netlists
 ------------------

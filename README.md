@@ -59,13 +59,14 @@ At slow_cold the loop has not fully settled 5 us after the reference step (it
 has moved 1.18% of the 2% by 16 us), so its overshoot figure is taken against
 a final value that is still rising, and the locked VCTRL there is 0.78 V,
 close to the amplifier's upper swing limit of 0.83 V. The fast_hot overshoot
-read 13.8% in a hand run of the same deck with a 0.1 ns step limit, so that
-figure depends on the solver's step by about 2 points.
+read 13.8% in a hand run of the same deck with a 0.1 ns step limit and a
+1 Tohm node shunt, so that figure depends on the solver's settings by about
+2 points.
 
 ![Lock run at tt](doc/lock_tt.png)
 
-The first lock run at tt took 25 minutes on one thread, the one at fast_hot
-25 minutes and the one at slow_cold 45 minutes, against a budget of 15 minutes,
+A complete lock run took 25 minutes on one thread at tt and at fast_hot and
+45 minutes at slow_cold, against a budget of 15 minutes,
 and the whole CI job took 46 minutes on 8 cores. What is not met or not built
 yet is listed in `signoff/pending`.
 
