@@ -5,6 +5,7 @@
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include ../circuits/fll_ref.sp
+.include ../circuits/fvc_reference.sp
 .include ../circuits/fvc_pair.sp
 .include ../circuits/buffer.sp
 .include ../circuits/error_amp.sp

@@ -5,6 +5,7 @@
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include ../circuits/fll_ref.sp
+.include ../circuits/fvc_reference.sp
 .include ../circuits/fvc_pair.sp
 .include ../circuits/buffer.sp
 .include ../circuits/error_amp.sp
@@ -26,8 +27,9 @@ rrst rst_src rst_n 50
 
 * FVC pair with its reference, logic and loads as in the loop
 xref vdd 0 vx vref1 vref2 ib_fvc ib_bufa ib_bufb ib_amp ib_vco fll_ref
-xfvc vdd 0 vx ib_fvc rst_n r_share r_reset a_charge1 a_charge2 a_share1 a_share2 a_reset1 a_reset2
-+ b_charge1 b_charge2 b_share1 b_share2 b_reset1 b_reset2 va vb ib_ea fvc_pair
+xfref vdd 0 vx ib_fvc rst_n r_share r_reset mirror ib_ea fvc_reference
+xfvc vdd 0 mirror rst_n a_charge1 a_charge2 a_share1 a_share2 a_reset1 a_reset2
++ b_charge1 b_charge2 b_share1 b_share2 b_reset1 b_reset2 va vb fvc_pair
 xlogic clk ref clk_vco rst_n a_charge1 a_charge2 a_share1 a_share2 a_reset1 a_reset2
 + b_charge1 b_charge2 b_share1 b_share2 b_reset1 b_reset2 r_share r_reset vdd 0 fll_logic
 cclk clk 0 50f

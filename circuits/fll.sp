@@ -5,11 +5,12 @@
 * Bias reference
 xref VDD VSS VX VREF1 VREF2 IB_FVC IB_BUFA IB_BUFB IB_AMP IB_VCO fll_ref
 
-* Matched FVC pair with its switched-capacitor current reference
-xfvc VDD VSS VX IB_FVC RST_N R_SHARE R_RESET
+* Switched-capacitor current reference and the matched FVC pair
+xfref VDD VSS VX IB_FVC RST_N R_SHARE R_RESET MIRROR IB_EA fvc_reference
+xfvc VDD VSS MIRROR RST_N
 + A_CHARGE1 A_CHARGE2 A_SHARE1 A_SHARE2 A_RESET1 A_RESET2
 + B_CHARGE1 B_CHARGE2 B_SHARE1 B_SHARE2 B_RESET1 B_RESET2
-+ VA VB IB_EA fvc_pair
++ VA VB fvc_pair
 
 * Buffers and error amplifier
 xbufa VDD VSS VA VM1 IB_BUFA buffer
