@@ -3,13 +3,11 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include sg13g2_stdcell.spice
 .include ../circuits/fll_ref.sp
 .include ../circuits/fvc_reference.sp
 .include ../circuits/fvc_pair.sp
 .include ../circuits/buffer.sp
 .include ../circuits/error_amp.sp
-.include ../build/logic/fll_logic.sp
 
 .param vdd=1.2
 .param vin=0.6
@@ -17,29 +15,95 @@
 
 vdd vdd 0 {vdd}
 
-* REF at 2 MHz and the VCO clock at 16 MHz, so both FVCs see 2 MHz
-vref ref_src 0 pulse(0 {vdd} 0.5u 200p 200p {250n-200p} 500n)
-rref ref_src ref 50
-vclk clk_src 0 pulse(0 {vdd} 0.3u 200p 200p {31.25n-200p} 62.5n)
-rclk clk_src clk_vco 50
+* Phase timing
+* The phases come from sources with the edges of the synthesized logic, taken
+* from a tt run of fll_logic with REF at 2 MHz (delays after the clock's 50%
+* crossing). The logic is left out to keep a sample short. FVC B's clock leads
+* REF by 12.26 ns, as in that run.
+.param per=500n
+.param ta=300n
+.param tb={ta-12.26n}
+.param a_chg=0.30n a_chgn=0.36n a_shon=1.05n a_shoff=0.28n a_rson=1.05n a_rsoff=0.27n a_start=0.34n
+.param b_chg=0.23n b_chgn=0.28n b_shon=0.92n b_shoff=0.11n b_rson=0.96n b_rsoff=0.18n b_start=0.26n
+.param r_shon=0.92n r_shoff=0.20n r_rson=1.01n r_rsoff=0.24n
+
+* RST_N released at 100 ns, every phase through 50 ohm with 200 ps edges
 vrst rst_src 0 pwl(0 0 100n 0 100.2n {vdd})
 rrst rst_src rst_n 50
 
-* FVC pair with its reference, logic and loads as in the loop
+vach1 ach1_src 0 pulse(0 {vdd} {ta+a_chg-0.1n} 200p 200p {per-200p} {2*per})
+vach2 ach2_src 0 pulse({vdd} 0 {ta+a_chgn-0.1n} 200p 200p {per-200p} {2*per})
+vash1 ash1_src 0 pulse(0 {vdd} {ta+per+a_shon-0.1n} 200p 200p {per/2+a_shoff-a_shon-200p} {2*per})
+vash2 ash2_src 0 pulse(0 {vdd} {ta+2*per+a_shon-0.1n} 200p 200p {per/2+a_shoff-a_shon-200p} {2*per})
+vars1 ars1_src 0 pwl(0 {vdd} {ta+a_start-0.1n} {vdd} {ta+a_start+0.1n} 0
++ {ta+1.5*per+a_rson-0.1n} 0 {ta+1.5*per+a_rson+0.1n} {vdd}
++ {ta+2*per+a_rsoff-0.1n} {vdd} {ta+2*per+a_rsoff+0.1n} 0 {ta+2*per+a_start+0.1n} 0) r={ta+a_start+0.1n}
+vars2 ars2_src 0 pwl(0 {vdd} {ta+a_start-0.1n} {vdd} {ta+a_start+0.1n} 0
++ {ta+0.5*per+a_rson-0.1n} 0 {ta+0.5*per+a_rson+0.1n} {vdd}
++ {ta+per+a_rsoff-0.1n} {vdd} {ta+per+a_rsoff+0.1n} 0 {ta+2*per+a_start+0.1n} 0) r={ta+a_start+0.1n}
+rach1 ach1_src a_charge1 50
+rach2 ach2_src a_charge2 50
+rash1 ash1_src a_share1 50
+rash2 ash2_src a_share2 50
+rars1 ars1_src a_reset1 50
+rars2 ars2_src a_reset2 50
+
+vbch1 bch1_src 0 pulse(0 {vdd} {tb+b_chg-0.1n} 200p 200p {per-200p} {2*per})
+vbch2 bch2_src 0 pulse({vdd} 0 {tb+b_chgn-0.1n} 200p 200p {per-200p} {2*per})
+vbsh1 bsh1_src 0 pulse(0 {vdd} {tb+per+b_shon-0.1n} 200p 200p {per/2+b_shoff-b_shon-200p} {2*per})
+vbsh2 bsh2_src 0 pulse(0 {vdd} {tb+2*per+b_shon-0.1n} 200p 200p {per/2+b_shoff-b_shon-200p} {2*per})
+vbrs1 brs1_src 0 pwl(0 {vdd} {tb+b_start-0.1n} {vdd} {tb+b_start+0.1n} 0
++ {tb+1.5*per+b_rson-0.1n} 0 {tb+1.5*per+b_rson+0.1n} {vdd}
++ {tb+2*per+b_rsoff-0.1n} {vdd} {tb+2*per+b_rsoff+0.1n} 0 {tb+2*per+b_start+0.1n} 0) r={tb+b_start+0.1n}
+vbrs2 brs2_src 0 pwl(0 {vdd} {tb+b_start-0.1n} {vdd} {tb+b_start+0.1n} 0
++ {tb+0.5*per+b_rson-0.1n} 0 {tb+0.5*per+b_rson+0.1n} {vdd}
++ {tb+per+b_rsoff-0.1n} {vdd} {tb+per+b_rsoff+0.1n} 0 {tb+2*per+b_start+0.1n} 0) r={tb+b_start+0.1n}
+rbch1 bch1_src b_charge1 50
+rbch2 bch2_src b_charge2 50
+rbsh1 bsh1_src b_share1 50
+rbsh2 bsh2_src b_share2 50
+rbrs1 brs1_src b_reset1 50
+rbrs2 brs2_src b_reset2 50
+
+vrsh rsh_src 0 pulse(0 {vdd} {ta+r_shon-0.1n} 200p 200p {per/2+r_shoff-r_shon-200p} {per})
+vrrs rrs_src 0 pwl(0 {vdd} {ta+r_rsoff-0.1n} {vdd} {ta+r_rsoff+0.1n} 0
++ {ta+0.5*per+r_rson-0.1n} 0 {ta+0.5*per+r_rson+0.1n} {vdd}
++ {ta+per+r_rsoff-0.1n} {vdd} {ta+per+r_rsoff+0.1n} 0) r={ta+r_rsoff+0.1n}
+rrsh rsh_src r_share 50
+rrrs rrs_src r_reset 50
+
+* FVC pair with its reference, loaded by the buffers and the error amplifier as in the loop
 xref vdd 0 vx vref1 vref2 ib_fvc ib_bufa ib_bufb ib_amp ib_vco fll_ref
 xfref vdd 0 vx ib_fvc rst_n r_share r_reset mirror ib_ea fvc_reference
 xfvc vdd 0 mirror rst_n a_charge1 a_charge2 a_share1 a_share2 a_reset1 a_reset2
 + b_charge1 b_charge2 b_share1 b_share2 b_reset1 b_reset2 va vb fvc_pair
-xlogic clk ref clk_vco rst_n a_charge1 a_charge2 a_share1 a_share2 a_reset1 a_reset2
-+ b_charge1 b_charge2 b_share1 b_share2 b_reset1 b_reset2 r_share r_reset vdd 0 fll_logic
-cclk clk 0 50f
 xbufa vdd 0 va vm1 ib_bufa buffer
 xbufb vdd 0 vb vm2 ib_bufb buffer
 xamp vdd 0 vm2 vm1 rst_n ib_ea ib_amp vctrl error_amp
-xvco_load vdd 0 ib_vco nmos_diode
-.subckt nmos_diode vdd vss in
-xm in in vss vss sg13_lv_nmos w=2u l=2u
-.ends
+xvco_load ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=2u
+
+* wire loads as in the loop
+cw_vx vx 0 20f
+cw_va va 0 10f
+cw_vb vb 0 10f
+cw_vm1 vm1 0 10f
+cw_vm2 vm2 0 10f
+cw_vctrl vctrl 0 10f
+cw_rstn rst_n 0 50f
+cw_rsh r_share 0 10f
+cw_rrs r_reset 0 10f
+cw_ach1 a_charge1 0 10f
+cw_ach2 a_charge2 0 10f
+cw_ash1 a_share1 0 10f
+cw_ash2 a_share2 0 10f
+cw_ars1 a_reset1 0 10f
+cw_ars2 a_reset2 0 10f
+cw_bch1 b_charge1 0 10f
+cw_bch2 b_charge2 0 10f
+cw_bsh1 b_share1 0 10f
+cw_bsh2 b_share2 0 10f
+cw_brs1 b_reset1 0 10f
+cw_brs2 b_reset2 0 10f
 
 * Buffers at DC, each with its own bias
 vin_buf in_buf 0 {vin}
@@ -50,7 +114,8 @@ xbuf_dcb vdd 0 in_buf out_dcb ib_dcb buffer
 cl_dca out_dca 0 50f
 cl_dcb out_dcb 0 50f
 
-* Error amplifier at DC, output held at mid-range
+* Error amplifier at DC, output held at mid-range. IB_EA at its clocked value,
+* because the SC reference passes no charge in a DC analysis.
 vinn_amp inn_amp 0 {vin}
 vinp_amp inp_amp 0 {vin}
 vout_amp out_amp 0 {vin}
@@ -76,9 +141,18 @@ set bufa_os = "$&bufa_os_mv"
 set bufb_os = "$&bufb_os_mv"
 
 * FVC pair at equal frequencies
-tran 0.5n 6u
-meas tran va_mean avg v(va) from=5.5u to=6u
-meas tran vb_mean avg v(vb) from=5.5u to=6u
+* C1a and C1b take turns, so a mismatch between them makes each output step
+* between two levels on alternate periods. We read both hold capacitors while
+* they hold, after the shares of the ninth and the tenth REF period, and take
+* the mean of the two.
+save va vb
+tran 2n 5.3u
+meas tran va_odd avg v(va) from=4.6u to=4.75u
+meas tran vb_odd avg v(vb) from=4.6u to=4.75u
+meas tran va_even avg v(va) from=5.1u to=5.25u
+meas tran vb_even avg v(vb) from=5.1u to=5.25u
+let va_mean = (va_odd + va_even)/2
+let vb_mean = (vb_odd + vb_even)/2
 
 * Referred to the locked frequency through the FVC gain dV/df = -V/f
 let fvc_share = 100*(vb_mean - va_mean)/vb_mean

@@ -43,7 +43,12 @@ set f_b = $&f
 echo "step vctrl = $v_b f_mhz = $f_b"
 
 repeat 4
-  let vn = $v_b + (16 - $f_b)*($v_b - $v_a)/($f_b - $f_a)
+  * A search that has already landed on 16 MHz keeps its control voltage
+  let vn = $v_b
+  let slope = $f_b - $f_a
+  if abs(slope) > 1e-6
+    let vn = $v_b + (16 - $f_b)*($v_b - $v_a)/slope
+  end
   if vn < 0.05
     let vn = 0.05
   end

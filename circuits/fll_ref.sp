@@ -36,7 +36,7 @@ xmq4 qg q1 VDD VDD sg13_lv_pmos w=2u l=2u
 xmqp nq qg VDD VDD sg13_lv_pmos w=4u l=4u               $ 2 uA, same as xmqr
 xrq nq VSS VSS rppd w=0.5u l=575u                        $ 300k, I_Q = VX/R_Q = 2 uA
 xcq qg qz cap_cmim w=18u l=18u                           $ Miller compensation of the VX/R_Q loop, 0.5 pF
-xrz qz nq VSS rppd w=0.5u l=38u                          $ 20k, moves the Miller zero into the left half plane
+xrz qz nq VSS rppd w=0.5u l=285u                         $ 150k, above 1/gm of xmqp at every corner, so the Miller zero is in the left half plane
 cw4 nq VSS 3f  $ est. wire
 cw5 qg VSS 3f  $ est. wire
 

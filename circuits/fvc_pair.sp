@@ -5,7 +5,6 @@
 
 * I_C output, four units of the reference device
 xmout charge MIRROR VDD VDD sg13_lv_pmos w=10u l=16u ng=4  $ 160 um2 at gm/I near 8 for the pair match
-cw1 charge VSS 4f  $ est. wire
 
 * charge steering
 * CHARGE1 and CHARGE2 are complements, so each gate pair needs no inverter.
@@ -31,8 +30,6 @@ xc1b5 c1b VSS cap_cmim w=10u l=10u
 xc1b6 c1b VSS cap_cmim w=10u l=10u
 xc1b7 c1b VSS cap_cmim w=10u l=10u
 xc1b8 c1b VSS cap_cmim w=10u l=10u
-cw2 c1a VSS 5f  $ est. wire
-cw3 c1b VSS 5f  $ est. wire
 
 * reset to VSS
 * Every NMOS that sits off against about 0.6 V is a stack of two min-L
@@ -59,7 +56,6 @@ xmi2p share2_n SHARE2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 * hold cap
 xc21 OUT VSS cap_cmim w=10u l=10u  $ 2 units, about C1/3.5 with the buffer gate
 xc22 OUT VSS cap_cmim w=10u l=10u
-cw4 OUT VSS 5f  $ est. wire
 
 * C2 preset to VDD while RST_N is low
 xmpre OUT RST_N VDD VDD sg13_lv_pmos w=0.3u l=1u  $ L=1u, under 0.5 nA off at fast_hot

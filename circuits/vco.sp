@@ -14,7 +14,7 @@ xmo4 og o1 VDD VDD sg13_lv_pmos w=2u l=2u
 xmf nf og VDD VDD sg13_lv_pmos w=4u l=4u                $ 2 uA; all og copies share this size
 xrf nf VSS VSS rppd w=0.5u l=580u                        $ 300k, I_F = 2 uA at tt
 xcc og nz cap_cmim w=18u l=18u                           $ Miller compensation, 0.5 pF
-xrz nz nf VSS rppd w=0.5u l=38u                          $ 20k, moves the Miller zero into the left half plane
+xrz nz nf VSS rppd w=0.5u l=285u                         $ 150k, above 1/gm of xmf at every corner, so the Miller zero is in the left half plane
 cw1 og VSS 5f  $ est. wire
 cw2 nf VSS 3f  $ est. wire
 

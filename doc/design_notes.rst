@@ -142,6 +142,20 @@ VX/R loops oscillating
    of a plain Miller capacitor in the VX/R loops of the reference and the VCO.
    Each now has 0.5 pF with a 20 kohm series resistor.
 
+VX/R loops short of margin with 20 kohm
+   The bias_loops bench read 19 deg at tt and -3.3 deg at fast_hot for the
+   VX/R_Q loop of fll_ref, and a transient kicked with 100 nA for 10 ns grew
+   into a 93 mV limit cycle at 7.5 MHz on nq. The VCO's I_F loop had 28 deg
+   at fast_hot. The 20 kohm nulling resistors were below 1/gm of the output
+   devices (about 58 kohm at 2 uA), so the Miller zero stayed in the right half
+   plane near crossover. Both are 150 kohm now, which gives 60 to 67 deg and
+   70 to 92 deg at the three corners (bias_loops, schematic).
+
+Secant search divided by zero
+   The vco_temp search stopped with a divide error once it had landed exactly
+   on 16 MHz, because two successive steps then gave the same frequency. A step
+   whose slope is zero now keeps its control voltage.
+
 16 MHz out of reach at the slow corner (open)
    At ss and 1.08 V the VCTRL pair saturates and the gain flattens to about
    13 MHz/V, so 16 MHz needs VCTRL = 0.82 V, above the 0.73 V budget and just
@@ -164,12 +178,46 @@ Lock run stopped with "timestep too small"
 
 Lock run CPU time (open)
    With the step limit, one lock run takes 25 min at tt and fast_hot and 45 min
-   at slow_cold on one thread, against the plan's 15 min. The logic alone, run
+   at slow_cold on one thread, against the plan's 12 min. The logic alone, run
    by itself with its clocks from sources, took about 8 ms a time step against
-   about 19 ms for the whole loop; the rest was not broken down further.
+   about 19 ms for the whole loop. A 3 us hand run of the lock deck at tt with a
+   0.5 ns step limit took 12,568 steps, 3,517 rejected steps and 61,752 Newton
+   iterations in 177 s, of which 161 s was device evaluation. The logic's kit
+   cells hold 450 of the loop's about 620 transistors, and the steps crowd at the
+   VCO's edges (10 to 15 ps for 1 to 3 ns at each edge).
+
+Cause of 'timestep too small' (open)
+   The failure reproduces in a few seconds with the VCO alone, its references
+   from ideal sources and a 2 ns step limit. In every case the solver accepted
+   a 1.5 to 2 ns step across the start of a comparator output edge (l or u
+   rising) and then no smaller step converged. ngspice's default charge
+   tolerance, chgtol = 1e-14 C, is larger than the charge on any switching node
+   of the VCO (a few fF at 1 V), so the truncation-error control never sees
+   those nodes and strides across the edge. Over 20 VCO runs of 10 us (five
+   corners and crossings, four control voltages) 9 stopped with the default,
+   none with chgtol = 1e-15 C (1.8 times the steps) or 1e-16 C (2.7 times),
+   and 5 with the trapezoidal rule at 1e-15 C. The whole loop with 1e-16 C took
+   2.3 times the CPU of the default. Neither fits the lock run's budget yet,
+   so the deck keeps its step limit. Wire caps on the comparator outputs, a
+   plain resistor in place of the comparator's rppd, longer switching devices,
+   no state leak, the sparse solver and node damping each moved the failure
+   without removing it.
 
 Mismatch bench
 --------------
+
+Five minutes a sample
+   The first bench ran the pair for 6 us with the logic as transistors and a
+   0.5 ns step limit. The phases now come from bench sources with the edges of
+   the synthesized logic measured once at tt, and the step limit is 2 ns, so a
+   sample takes 22 s (the nominal error moves by 0.0001% between the two
+   limits).
+
+One ping-pong state read as the share
+   Averaging over one REF period caught whichever of C1a and C1b had shared
+   last, and the held share alternated between 0.251% and 0.162% in one
+   sample. The bench takes the mean of two held readings in consecutive
+   periods.
 
 Offsets lost between analyses
    The first deck computed the amplifier and buffer offsets with ``let`` in the
@@ -177,6 +225,38 @@ Offsets lost between analyses
    ngspice had moved to a new plot and the vectors were gone, so the total
    printed empty. The offsets are now kept as control-language variables with
    ``set`` and read back after the transient.
+
+FVC pair layout
+---------------
+
+Unequal wiring of A and B
+   The first array gave B's C1 nodes 8 to 14 fF more wiring than A's (about
+   0.9% of C1), because each B group needed three channel tracks against A's
+   two. B is now the mirror image of A with equal tracks, and the difference is
+   about 0.25 fF.
+
+Coupling between A and B on a checkerboard
+   The mirrored checkerboard coupled A's and B's C1 nodes by 16 to 31 fF, and
+   the fvc bench gave VA - VB = 4.7 mV at tt with both FVCs in phase. At an
+   arbitrary phase between REF and the divided clock this moves VA or VB by up
+   to Cc/C1, about 2%. Quadrants for A and B and grounded shields between them
+   cut the coupling to 0.9 fF, and VA - VB is at most 0.1 mV at every corner.
+
+Period-to-period alternation
+   The charge track ran beside C1b in the switch rows (11.5 fF), which counts on
+   one capacitor only and gave a 5.7 mV alternation at tt. The tracks were
+   reordered so that each C1 track has only VSS or a share_n line beside it,
+   which leaves 1.5 to 1.9 mV.
+
+FVC level below its budget (open)
+   The extracted C1 carries about 11% more capacitance than its units (106 to
+   111 fF of wiring, of which 36 fF of C1a to C1b coupling counts twice), so the
+   pair sits at 0.542 to 0.565 V instead of 0.60 V +- 5%. Restoring it takes
+   about 6% more C_R, for example by drawing C_R in the same surroundings.
+
+DRC slips
+   Metal2 end caps at the device Via1s (104 errors) and Via2s beyond the end of
+   the VSS shield trunk were fixed in the script.
 
 Logic and netlists
 ------------------

@@ -90,3 +90,103 @@ is not built yet.
      - The model is compared with the settled 10 to 11 us frequency of the full
        lock run at the same corner.
      - not built yet; listed in signoff/pending
+
+Review of the first landing
+---------------------------
+
+The landed design was read as netlists, benches and the tt lock waveform, and
+its lock deck was run again at tt with other REF duty cycles and at crossings
+beyond the three corners. A later reading of the changed plan added F1 to F5.
+The status column says what has been built against each finding so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 12 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The VCO's state is a 37 fF node between two devices that are off for most
+       of the period, with a 20 nA leak. It is dynamic storage, not the SR latch
+       that the specification names.
+     - departs from the specification
+     - A static cross-coupled SR latch set and reset by the comparators, held in
+       the charging state by a new RST_N pin of the VCO. Not built yet.
+     - listed in signoff/pending (vco_latch)
+   * - V2
+     - At slow_cold the loop locks at VCTRL = 0.78 V and the free-running VCO
+       needs 0.82 V, against 0.83 V of amplifier swing and a 0.73 V budget.
+     - blocks locked_frequency at crossings and under mismatch
+     - Re-centre the VCO's tuning. The lock bench now prints the headroom
+       VDD - VCTRL, and the row vctrl_headroom (at least 0.35 V) holds it.
+     - lock bench at every corner (vctrl_headroom); open in signoff/pending
+   * - V3
+     - The VX/R loops of fll_ref and of the VCO and the sampled reference OTA
+       loop had no margin shown. The new bench found 19 deg (tt) and -3.3 deg
+       (fast_hot) in fll_ref, which oscillated at 7.5 MHz in a kicked transient,
+       and 28 deg at fast_hot in the VCO.
+     - the specification asks for every feedback amplifier
+     - The 20 kohm nulling resistors were below 1/gm of the output devices,
+       which left the Miller zero in the right half plane. Both are 150 kohm now.
+     - bias_loops at every corner: ref_loop_phase_margin,
+       vco_floor_loop_phase_margin (at least 45 deg), sc_reference_overshoot
+       (at most 20%) and sc_reference_alternation
+   * - V4
+     - vco_temp samples -40, 27 and 125 C only, so a drift with curvature can
+       peak unseen in between.
+     - false pass of vco_temperature_drift
+     - At least seven temperatures with the worst reported. Not built yet.
+     - listed in signoff/pending (vco_temp_points)
+   * - V5
+     - The lock figures move with the solver's step limit, and the lock deck
+       stops with 'timestep too small' at tt with REF at 30% or 70% duty and at
+       two crossings.
+     - voids the lock rows
+     - Cause traced to the charge tolerance (see the design notes); the deck
+       still runs with its 0.25 ns step limit.
+     - listed in signoff/pending (lock_step_limit, lock_duty)
+   * - V6
+     - One lock run takes 25 to 45 min on one thread, against 12 min.
+     - CI over its 30 min target
+     - Profiled (see the design notes); not met yet.
+     - listed in signoff/pending (lock_cpu_time)
+   * - V7
+     - 23.3% overshoot at ss, 1.08 V, -40 C with bcs passives; lock at 8.5 us at
+       ff, 1.08 V, 125 C with wcs passives. The integral gain follows
+       1/(T*R*C), about 3:1 between those crossings.
+     - step_overshoot missed at a crossing
+     - Flatten the integral gain over temperature and passives. Not built yet.
+     - listed in signoff/pending (loop_gain_spread)
+   * - F1
+     - The SC reference passes no charge in .op, .dc and .ac, so IB_EA is zero
+       there.
+     - DC and AC benches would judge a dead amplifier
+     - DC and AC benches feed IB_EA from a source at 3 uA; the lock bench prints
+       the clocked value (ib_ea_ua) for comparison.
+     - lock bench (ib_ea_ua), buffer_loop and mismatch
+   * - F2
+     - An AC analysis can't show the margin of the reference OTA loop, which is
+       sampled once per REF period.
+     - bias_loops could pass falsely
+     - A clocked transient with a 10% current step into the reference node.
+     - bias_loops (sc_reference_overshoot, sc_reference_alternation)
+   * - F3
+     - A pre-charged VCTRL contradicts RST_N, which clamps VCTRL to VSS.
+     - locked_drift would be an artefact
+     - The drift bench runs the unchanged lock deck at three temperatures.
+     - rule kept in signoff/pending (lock_drift); bench not built yet
+   * - F4
+     - The plan's CI adds up to about 216 CPU-min on 8 cores.
+     - misses the 30 min target
+     - At most 200 CPU-min, no job over 15 min, mismatch samples of at most
+       0.5 min.
+     - mismatch at 22 s a sample; lock runs listed in signoff/pending
+   * - F5
+     - The model's final value compared with a 10 to 11 us window that may still
+       be moving.
+     - false fail of model_agreement at slow_cold
+     - The model runs the same 16 us case and takes its own 10 to 11 us mean.
+     - rule kept in signoff/pending (model); model not built yet
