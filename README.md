@@ -72,12 +72,15 @@ yet is listed in `signoff/pending`.
 
 ## Setting up and running
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys and the
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys, a
+Python with KLayout's `klayout` module (`$PYTHON_EXE`, for the layout) and the
 sign-off command `signoff`, which are installed on the design machines and are
 not installed by this project. Python packages come from `requirements.txt`.
 
-    make lock     # builds the logic netlist and runs the lock bench at the typical corner
-    make check    # pytest, then signoff run signoff/fll.toml over every corner
+    make layout     # draws the FVC pair into build/layout/fvc_pair.gds
+    make lock       # builds logic and layout and runs the lock bench at the typical corner
+    make check      # pytest, then signoff run on signoff/fll.toml and signoff/fvc_pair.toml
+    make crossings  # each block's shortest bench at the crossings, outside CI, into doc/crossings.rst
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
@@ -91,8 +94,11 @@ packages, builds the logic from source, prints `signoff/pending` and runs
 |---|---|
 | circuits/ | One leaf cell a file, and the top `fll` |
 | rtl/ | The logic and its synthesis script |
+| layout/ | The drawing script of the FVC pair |
 | benches/ | ngspice decks, one for each transistor row of the specification |
 | fll/ | Measurement code for the lock run |
-| signoff/ | The sign-off configuration, the locked limits and the open items |
-| doc/ | Design review and design notes |
-| tests/ | pytest cases of the measurement code |
+| signoff/ | The sign-off configurations, the locked limits and the open items |
+| crossings/ | The configuration that adds the crossings to the three corners |
+| scripts/ | Logic netlist, lock plot and crossings report |
+| doc/ | Design review, design notes, crossings and plots |
+| tests/ | pytest cases of the measurement code, and the planted faults |
