@@ -34,7 +34,7 @@ lock: logic layout
 # The datasheet's lock curve, from the last make lock
 plots:
 	PYTHONPATH=. $(PYTHON) scripts/plot_lock.py build/signoff/fll.sim.lock/spec/lock/tt/lock.csv --vdd 1.2 \
-	  --title "lock bench, tt (1.2 V, 27 C), schematic, make lock" --out doc/lock_tt.png
+	  --title "lock bench, tt (1.2 V, 27 C), extracted FVC pair, make lock" --out doc/lock_tt.png
 
 signoff: logic layout
 	signoff run signoff/fll.toml

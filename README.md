@@ -36,39 +36,41 @@ RST_N ─► logic    FVC B ──► buffer B ──► VM2 ──┘          
 
 ## Results
 
-All figures below come from the schematic (no block is drawn yet), with estimated
-wire loads, in one run of `make check` on a clean clone (the CI job), whose
-`signoff run signoff/fll.toml` ended SIGNOFF OPEN with every transistor row met.
-The lock figures are measured from the lock bench's waveforms by `fll/lock.py`.
+The FVC pair is drawn (doc/fvc_pair_layout.png), and every loop bench simulates
+its extraction (capacitance only) beside the other blocks' schematics, which
+carry estimated wire loads. The lock figures below come from three hand runs of
+`signoff sim signoff/fll.toml lock --corner CORNER` on the committed circuits,
+one thread each, and are measured from the waveforms by `fll/lock.py`.
 
-| Row (limit) | tt | slow_cold | fast_hot | Run |
-|---|---|---|---|---|
-| locked_frequency (15.76 to 16.24 MHz) | 15.998 MHz | 16.042 MHz | 15.999 MHz | lock bench |
-| lock_time (at most 10 us) | 5.5 us | 7.0 us | 6.0 us | lock bench |
-| step_overshoot (at most 15%) | 3.2% | 2.9% | 11.4% | lock bench |
-| supply_current (at most 600 uA, tt) | 167 uA | | | lock bench, mean 10 to 11 us |
-| buffer_phase_margin (at least 60 deg) | 81.4 deg | 89.1 deg | 74.3 deg | buffer_loop bench |
-| vref2_startup (at most 5 us) | 2.12 us | 2.19 us | 2.27 us | startup bench |
-| mismatch_error (3 sigma within 3%) | -0.72 to +0.94% | | | mismatch bench, 30 samples |
-| vco_temperature_drift (within 4%, tt) | -0.25% | | | vco_temp bench |
-| model_agreement (within 0.5%) | not built | | | |
-| locked_drift (stretch, within 1%) | not built | | | |
-| frequency_noise (stretch) | not built | | | |
+| Row (limit) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| locked_frequency (15.76 to 16.24 MHz), extracted pair | 15.996 MHz | 16.029 MHz | 16.000 MHz |
+| lock_time (at most 10 us) | 6.0 us | 6.0 us | 5.0 us |
+| step_overshoot (at most 15%) | 1.5% | 2.2% | 0.3% |
+| supply_current (at most 600 uA, tt) | 167 uA | | |
+| vctrl_headroom (at least 0.35 V, own row) | 0.65 V | 0.30 V (missed) | 0.97 V |
+| clocked IB_EA, against 3 uA in the DC and AC benches | 3.06 uA | 3.23 uA | 2.67 uA |
+| locked FVC outputs VA, VB | 0.564, 0.564 V | 0.547, 0.545 V | 0.541, 0.541 V |
 
-At slow_cold the loop has not fully settled 5 us after the reference step (it
-has moved 1.18% of the 2% by 16 us), so its overshoot figure is taken against
-a final value that is still rising, and the locked VCTRL there is 0.78 V,
-close to the amplifier's upper swing limit of 0.83 V. The fast_hot overshoot
-read 13.8% in a hand run of the same deck with a 0.1 ns step limit and a
-1 Tohm node shunt, so that figure depends on the solver's settings by about
-2 points.
+At slow_cold the 2% step has moved the frequency by only 1.20% when the run
+ends at 16 us, so its overshoot is read against a final value that is still
+rising. Each lock run took about 25 min at tt and fast_hot and 45 min at
+slow_cold, with about 100,000 time points, against the plan's 12 min.
+
+The pair's own configuration, `signoff run signoff/fvc_pair.toml`, ended
+SIGNOFF PASS in a hand run: no DRC error, an LVS match of 76 devices and 18
+ports, 20,532 um2, 635 fF of extracted wiring, and the fvc bench (extracted)
+at 0.565 V (tt), 0.547 V (slow_cold) and 0.542 V (fast_hot) for both FVCs. The
+planted layout fault (one capacitor unit in the wrong group) is caught by LVS.
+
+The local loops (bias_loops, schematic, hand runs at each corner) have 60 to
+67 deg of phase margin in fll_ref's VX/R_Q loop and 70 to 92 deg in the VCO's
+floor loop, and the sampled reference loop overshoots by 15.6 to 18.3% per
+period after a current step, with no alternation. The crossings are recorded in
+doc/crossings.rst. What is not met or not built yet is listed in
+`signoff/pending`.
 
 ![Lock run at tt](doc/lock_tt.png)
-
-A complete lock run took 25 minutes on one thread at tt and at fast_hot and
-45 minutes at slow_cold, against a budget of 15 minutes,
-and the whole CI job took 46 minutes on 8 cores. What is not met or not built
-yet is listed in `signoff/pending`.
 
 ## Setting up and running
 
