@@ -63,7 +63,20 @@ ports, 20,532 um2, 635 fF of extracted wiring, and the fvc bench (extracted)
 at 0.565 V (tt), 0.547 V (slow_cold) and 0.542 V (fast_hot) for both FVCs. The
 planted layout fault (one capacitor unit in the wrong group) is caught by LVS.
 
-The local loops (bias_loops, schematic, hand runs at each corner) have 60 to
+.ci/run on a clean clone of commit 4c2450f (the circuits and benches of this
+release) gave the same lock figures. `signoff run signoff/fll.toml` ended
+SIGNOFF OPEN, with every failing item in `signoff/pending`, and
+`signoff/fvc_pair.toml` ended SIGNOFF PASS. The run took 52 min wall and
+124 CPU-min on 8 cores, against the 30 min target. It gave these figures:
+
+| Row (limit) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| buffer_phase_margin (at least 60 deg) | 81.4 deg | 89.1 deg | 74.3 deg |
+| vref2_startup (at most 5 us) | 2.11 us | 2.19 us | 2.17 us |
+| mismatch_error (3 sigma within 3%), extracted pair | -1.18 to +1.25% | | |
+| vco_temperature_drift (within 4%, tt, three temperatures) | -0.25% | | |
+
+The local loops (bias_loops, schematic, in the same run) have 60 to
 67 deg of phase margin in fll_ref's VX/R_Q loop and 70 to 92 deg in the VCO's
 floor loop, and the sampled reference loop overshoots by 15.6 to 18.3% per
 period after a current step, with no alternation. The crossings are recorded in
