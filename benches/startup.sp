@@ -4,7 +4,6 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.lib cornerHBT.lib hbt_typ
 
 * DC value for the operating point at full supply, PWL ramp for the transient
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
