@@ -324,10 +324,10 @@ bias_loops
      - fast_hot_low_bcs
      - fast_hot_low_wcs
    * - netlist
-     - schematic
-     - schematic
-     - schematic
-     - schematic
+     - schematic, extracted fvc_pair
+     - schematic, extracted fvc_pair
+     - schematic, extracted fvc_pair
+     - schematic, extracted fvc_pair
    * - ref_ugf
      - 1.1501e+07
      - 1.1198e+07

@@ -13,6 +13,7 @@ BENCHES = ["buffer_loop", "startup", "vco_temp", "bias_loops", "mismatch", "lock
 NUMBER = r"-?\d+(?:\.\d*)?(?:e[-+]?\d+)?"
 FIGURE = re.compile(rf"^([A-Za-z_]\w*)=({NUMBER}(?:\.\.{NUMBER})?(?:\(sigma {NUMBER}\))?)$")
 ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
+EXTRACTED = re.compile(r"^\* (\w+), extracted by", re.MULTILINE)
 
 
 @dataclass
@@ -87,6 +88,13 @@ def read_run(runs, bench, crossing):
             run.netlist = "extracted" if "xtracted" in line else "schematic" if "chematic" in line else ""
         if line.startswith("SIGNOFF ERROR") or line.startswith("Traceback"):
             run.problems.append(line)
+
+    # signoff's row lines say "on the schematic" even where a drawn block was
+    # simulated from its extraction, so the run's own cell file decides that.
+    extracted = sorted({match[1] for cells in (Path(runs) / f"{bench}.{crossing}").glob("**/cells.spice")
+                        for match in EXTRACTED.finditer(cells.read_text(errors="replace"))})
+    if extracted and run.netlist:
+        run.netlist = f"{run.netlist}, extracted {', '.join(extracted)}"
 
     if not run.figures and not run.problems:
         run.problems.append("no figures in the log")

@@ -125,3 +125,23 @@ def test_a_clean_set_of_runs_passes(tmp_path):
                            "--out", str(out)])
     assert code == 0
     assert "Every run finished and every row was met." in out.read_text()
+
+
+def copy_run(tmp_path, bench, crossing):
+    for suffix in ("log", "status"):
+        shutil.copy(CASES / f"{bench}.{crossing}.{suffix}", tmp_path / f"{bench}.{crossing}.{suffix}")
+    cells = tmp_path / f"{bench}.{crossing}" / "spec" / bench / crossing / "cells.spice"
+    cells.parent.mkdir(parents=True)
+    return cells
+
+
+def test_an_extracted_block_is_named_in_the_netlist(tmp_path):
+    cells = copy_run(tmp_path, "buffer_loop", "slow_cold_bcs")
+    cells.write_text("* The cells of bench buffer_loop\n* fvc_pair, extracted by Magic\n.subckt fvc_pair VDD VSS\n")
+    assert crossings.read_run(tmp_path, "buffer_loop", "slow_cold_bcs").netlist == "schematic, extracted fvc_pair"
+
+
+def test_a_cell_file_without_extraction_leaves_the_schematic(tmp_path):
+    cells = copy_run(tmp_path, "buffer_loop", "slow_cold_bcs")
+    cells.write_text("* The cells of bench buffer_loop\n.subckt buffer VDD VSS IN OUT IB\n")
+    assert crossings.read_run(tmp_path, "buffer_loop", "slow_cold_bcs").netlist == "schematic"
