@@ -51,7 +51,7 @@ CROSSING_SAMPLES ?= 3
 CROSSING_JOBS ?= $(shell nproc)
 CROSSING_RUNS := build/crossings
 
-crossings: logic
+crossings: logic layout
 	mkdir -p $(CROSSING_RUNS)
 	for bench in $(CROSSING_BENCHES); do \
 	  for corner in $$($(PYTHON) scripts/crossings.py corners $(CROSSING_CONFIG)); do echo $$bench $$corner; done; \
