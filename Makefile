@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic layout test lock plots signoff check clean crossings
+.PHONY: all logic layout test lock lock-duty loop-gain plots signoff check clean crossings
 
 all: logic
 
@@ -30,6 +30,14 @@ test:
 # The main job: one lock run at the typical corner
 lock: logic layout
 	signoff sim signoff/fll.toml lock --corner tt
+
+# The lock deck at tt with REF at the ends of its duty-cycle range, two runs side by side
+lock-duty: logic layout
+	signoff sim signoff/fll.toml lock --corner tt --at duty=0.3,0.7 -j 2 --out build/lock_duty
+
+# Factors of the integral gain at the corners and crossings, outside CI
+loop-gain: logic layout
+	$(PYTHON) scripts/loop_gain.py --out build/loop_gain -j 2
 
 # The datasheet's lock curve, from the last make lock
 plots:

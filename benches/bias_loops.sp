@@ -23,11 +23,11 @@ cw_vref1 vref1 0 10f
 cw_vref2 vref2 0 10f
 
 * VCO at a locked control voltage
-* The ramp node is held at mid-ramp, so the VCO sits in its charging state
-* during the operating point and the AC runs, and does not run in the transient.
+* RST_N is held low, so the VCO's latch sits in its charging state, and the ramp
+* node is held at mid-ramp, so the VCO does not run in the transient either.
 vctrl vctrl_src 0 0.55
 rctrl vctrl_src vctrl 10k
-xvco vdd 0 vctrl vx vref1 vref2 ib_vco clk vco
+xvco vdd 0 vctrl vx vref1 vref2 ib_vco 0 clk vco
 cclk clk 0 10f
 vhold xvco.x 0 0.65
 

@@ -35,11 +35,17 @@ cclk clk 0 50f
 .save v(vdd) v(clk) v(ref) v(xdut.vctrl) v(xdut.vx) v(xdut.va) v(xdut.vb) i(vdd)
 .save @n.xdut.xamp.xmde.nsg13_lv_nmos[ids]
 
+* The switching nodes of the VCO and the logic hold a few fC, below the default
+* chgtol of 10 fC, so the step control does not see them and strides across
+* an edge. A Newton iteration across the VCO's latch flip then gives NaN in the
+* transistor model, and no smaller step recovers. chgtol = 1 fC resolves the
+* edges, and the 0.5 ns step limit catches the slow comparator output ahead of
+* the flip, which chgtol alone did not at slow_cold.
+.option chgtol=1e-15
+
 .control
 set num_threads=1
-* A 0.25 ns step limit: at 0.5 ns the solver lost convergence during VCO
-* transitions and stopped with 'timestep too small'.
-tran 0.5n 16u 0 0.25n
+tran 0.5n 16u 0 0.5n
 meas tran idd_avg avg i(vdd) from=10u to=11u
 meas tran vdd_avg avg v(vdd) from=10u to=11u
 meas tran vctrl_locked avg v(xdut.vctrl) from=10u to=11u
@@ -68,6 +74,7 @@ echo "t_vctrl_rise_us = $&t_vctrl_rise_us"
 echo "ib_ea_ua = $&ib_ea_ua"
 echo "vctrl_headroom_v = $&headroom"
 echo "time_points = $&points"
+rusage tranpoints accept rejected traniter trantime
 wrdata lock.csv v(clk) v(ref)
 .endc
 

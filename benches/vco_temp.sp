@@ -1,4 +1,4 @@
-* vco_temp: free-running VCO frequency over temperature at the control voltage for 16 MHz at 27 C
+* vco_temp: free-running VCO frequency from -40 to 125 C at the control voltage for 16 MHz at 27 C
 
 .param vdd=1.2
 
@@ -12,7 +12,10 @@ xl4 ib_amp ib_amp 0 0 sg13_lv_nmos w=2u l=2u
 * VCTRL from a source through 10k, CLK loaded like the divider input
 vctrl vctrl_src 0 dc 0.55
 rctrl vctrl_src vctrl 10k
-xvco vdd 0 vctrl vx vref1 vref2 ib_vco clk vco
+* RST_N released at 20 ns through 50 ohm, with a 200 ps edge
+vrst rst_src 0 pwl(0 0 20n 0 20.2n {vdd})
+rrst rst_src rst_n 50
+xvco vdd 0 vctrl vx vref1 vref2 ib_vco rst_n clk vco
 cclk clk 0 10f
 
 .option method=gear reltol=1e-4
@@ -68,29 +71,19 @@ end
 meas tran r1 AVG v(vref1) from=0.4u to=1.2u
 meas tran xlow MIN v(xvco.x) from=0.4u to=1.2u
 let u = 1e3*(r1 - xlow)
-set under_27 = $&u
-set f_27 = $f_b
+echo "at 27 C: $f_b MHz, undershoot $&u mV"
 
-* -40 C and 125 C at the same control voltage
-option temp=-40
-tran 0.2n 1.2u 0 0.2n
-meas tran tp TRIG v(clk) VAL=$half RISE=3 TARG v(clk) VAL=$half RISE=13
-let f = 10/tp/1e6
-set f_m40 = $&f
-meas tran r1 AVG v(vref1) from=0.4u to=1.2u
-meas tran xlow MIN v(xvco.x) from=0.4u to=1.2u
-let u = 1e3*(r1 - xlow)
-set under_m40 = $&u
-
-option temp=125
-tran 0.2n 1.2u 0 0.2n
-meas tran tp TRIG v(clk) VAL=$half RISE=3 TARG v(clk) VAL=$half RISE=13
-let f = 10/tp/1e6
-set f_125 = $&f
-meas tran r1 AVG v(vref1) from=0.4u to=1.2u
-meas tran xlow MIN v(xvco.x) from=0.4u to=1.2u
-let u = 1e3*(r1 - xlow)
-set under_125 = $&u
+* the other temperatures at the same control voltage
+foreach t -40 -20 0 50 75 100 125
+  option temp=$t
+  tran 0.2n 1.2u 0 0.2n
+  meas tran tp TRIG v(clk) VAL=$half RISE=3 TARG v(clk) VAL=$half RISE=13
+  let f = 10/tp/1e6
+  meas tran r1 AVG v(vref1) from=0.4u to=1.2u
+  meas tran xlow MIN v(xvco.x) from=0.4u to=1.2u
+  let u = 1e3*(r1 - xlow)
+  echo "at $t C: $&f MHz, undershoot $&u mV"
+end
 
 * floor at VCTRL = VSS
 alter vctrl dc = 0
@@ -110,26 +103,7 @@ meas tran tp TRIG v(clk) VAL=$half RISE=3 TARG v(clk) VAL=$half RISE=13
 let f = 10/tp/1e6
 set floor_125 = $&f
 
-let d_m40 = 100*($f_m40/$f_27 - 1)
-let d_125 = 100*($f_125/$f_27 - 1)
-let drift_pct = d_m40
-if abs(d_125) > abs(d_m40)
-  let drift_pct = d_125
-end
-let undershoot_mv = $under_27
-if $under_m40 > undershoot_mv
-  let undershoot_mv = $under_m40
-end
-if $under_125 > undershoot_mv
-  let undershoot_mv = $under_125
-end
-
-echo "f27_mhz = $f_27"
-echo "f_m40_mhz = $f_m40"
-echo "f_125_mhz = $f_125"
 echo "vctrl_16mhz = $v_b"
-echo "drift_pct = $&drift_pct"
-echo "undershoot_mv = $&undershoot_mv"
 echo "floor_mhz_m40 = $floor_m40"
 echo "floor_mhz_27 = $floor_27"
 echo "floor_mhz_125 = $floor_125"

@@ -4,9 +4,9 @@
 * R_Z length; 75u gives about 20k
 .param rz_len=75u
 
-* tail, a quarter of IB_EA
-xmde  IB_EA IB_EA VSS VSS sg13_lv_nmos w=16u l=4u ng=4  $ four units of the tail device
-xmt   tail  IB_EA VSS VSS sg13_lv_nmos w=4u l=4u        $ 0.75 uA at 3 uA in, Gm = Itail/(2n UT) near 10 uS
+* tail, a fifth of IB_EA
+xmde  IB_EA IB_EA VSS VSS sg13_lv_nmos w=16u l=4u ng=4  $ IB_EA diode, five times the tail
+xmt   tail  IB_EA VSS VSS sg13_lv_nmos w=3.2u l=4u      $ 0.6 uA at 3 uA in, Gm near 10 uS; with K_VCO it sets the integral gain
 cw1   tail  VSS 5f  $ est. wire
 
 * input pair

@@ -18,7 +18,7 @@ xbufb VDD VSS VB VM2 IB_BUFB buffer
 xamp VDD VSS VM2 VM1 RST_N IB_EA IB_AMP VCTRL error_amp
 
 * Relaxation VCO
-xvco VDD VSS VCTRL VX VREF1 VREF2 IB_VCO CLK_VCO vco
+xvco VDD VSS VCTRL VX VREF1 VREF2 IB_VCO RST_N CLK_VCO vco
 
 * Divider, sequencers and clock buffers
 xlogic CLK REF CLK_VCO RST_N

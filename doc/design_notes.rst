@@ -109,9 +109,21 @@ Slow settling of VREF2 and the bias current (9 us)
    NMOS at L = 2 um bring the startup bench to 2.1 us at tt.
 
 VX 8% low at the fast, hot, 1.08 V crossing (open)
-   VX falls by 29 mV from 1.32 to 1.08 V at ff and 125 C, because the core and
-   its mirrors have no cascodes. It is 0.552 V there, outside the 5% budget,
-   while the three corners stay within 0.581 to 0.606 V.
+   VX is 0.552 V (bcs) and 0.527 V (wcs) at ff, 125 C and 1.08 V, outside the
+   5% budget, while the three corners stay within 0.581 to 0.606 V. Only part
+   of it is supply. VX carries about 2.3 times the NMOS threshold shift (0.559,
+   0.606 and 0.651 V at ff, tt and ss, 27 C, 1.2 V), and bcs to wcs passives
+   move it by another 26 mV at ff and 125 C. The supply part is mostly DIBL of
+   xmn2, whose drain follows VDD. A cascode on xmn2 with a retuned multiplier
+   cut the VX change from 1.08 to 1.32 V from 30 to 6 mV at ff and 125 C and
+   kept tt and the slope of VREF2 - VREF1, but it lowered fast_hot to 0.564 V
+   (below the budget), because that corner had been held up by its 1.32 V
+   supply, and it left the crossings at 0.520 to 0.558 V. The change was not
+   kept. Meeting the budget there needs a VX generator that is less tied to
+   the NMOS threshold. The same work found that at ss, -40 C and 1.32 V the
+   start-up node sits at 0.28 V, so xmsu3 is half on and lifts VX by about
+   30 mV. A start-up sink of twice xmn1 cures it in a hand run; it is not
+   in the circuit yet.
 
 VCO
 ---
@@ -133,9 +145,9 @@ Undershoot of 40 to 60 mV at 125 C
 
 Operating point that would not converge at -40 and 125 C
    A cross-coupled latch made the DC problem bistable, and every stepping
-   method failed. The state is held on a capacitor node with a small leak, so
-   the operating point has one solution and the ramp starts within a few
-   periods.
+   method failed. The state was then held on a capacitor node with a small
+   leak, so that the operating point had one solution. The latch with a reset
+   input below replaces it.
 
 VX/R loops oscillating
    Bursts on VREF2 late in the startup run came from the right-half-plane zero
@@ -156,11 +168,31 @@ Secant search divided by zero
    on 16 MHz, because two successive steps then gave the same frequency. A step
    whose slope is zero now keeps its control voltage.
 
-16 MHz out of reach at the slow corner (open)
-   At ss and 1.08 V the VCTRL pair saturates and the gain flattens to about
-   13 MHz/V, so 16 MHz needs VCTRL = 0.82 V, above the 0.73 V budget and just
-   inside the amplifier's swing. A larger sink on the VX side and less
-   degeneration brought it from out of reach to 0.82 V.
+16 MHz out of reach at the slow corner
+   At ss, 1.08 V and -40 C the VCO needed VCTRL = 0.82 V for 16 MHz, above the
+   VDD - 0.35 V = 0.73 V budget. The gain flattened to about 12 MHz/V there
+   because the VCTRL follower xmpa ran into triode (30 mV across it at
+   VCTRL = 0.8 V) under the 0.65 V drop of its diode load. A wider, shorter
+   follower pair (16/1 um), a diode load and its copies at 8/2 um, R_D cut
+   from 160 to 114 kohm and 9% more I_F bring the 16 MHz point to 0.67 V
+   there, 0.51 V at tt and 0.31 to 0.35 V at the fast corners (VCO alone with
+   its reference, six corners and crossings). K_VCO rose from 17 to 23 MHz/V at
+   tt, so the error amplifier's tail went from a quarter to a fifth of IB_EA.
+
+State latch and reset
+   The state is now a latch of two NAND gates, set by the upper comparator and
+   reset by the lower one, as the specification has it. The cross-coupled
+   latch of the first design had made the DC problem bistable. RST_N now holds
+   the set input and the latch's second gate high, so the operating point has
+   one solution with C_OSC charging, and the ramp starts when RST_N is
+   released. The gate count from each comparator to the switches is the same
+   as before, so the delays that the temperature compensation relies on are
+   unchanged.
+
+Drift with curvature
+   With eight temperatures in vco_temp the drift at tt peaks at 100 C
+   (+1.38%) and is smaller at both ends of the range, so three temperatures
+   would have missed the worst case.
 
 Lock bench
 ----------
@@ -176,7 +208,21 @@ Lock run stopped with "timestep too small"
    RST_N is also buffered in the logic now, so the pin drives one gate instead
    of nine flip-flop resets.
 
-Lock run CPU time (open)
+Step limit halved at fast_hot
+   With the deck's settings (chgtol = 1e-15 C, 0.5 ns limit) the fast_hot run
+   locked at 16.0059 MHz with 0.3626% overshoot. A copy of the same run with a
+   0.25 ns limit gave 16.0058 MHz and 0.3624%, so the figures move by 0.0006%
+   and 0.0003 points (hand runs of the generated deck, extracted pair).
+
+REF duty cycle moves the locked frequency (open)
+   At tt the lock deck ran through with REF at 30% and 70% duty (make
+   lock-duty settings, extracted pair) and locked at 16.072 and 15.922 MHz,
+   against 15.994 MHz at 50%, with 6.0 us lock time and 0.57% and 1.48%
+   overshoot. The share of about +-0.5% is inside the locked_frequency row,
+   but it is an error that the plan's budget does not list, and its cause in
+   the sequencers or the SC reference is not found yet.
+
+Lock run CPU time, first profile
    With the step limit, one lock run takes 25 min at tt and fast_hot and 45 min
    at slow_cold on one thread, against the plan's 12 min. The logic alone, run
    by itself with its clocks from sources, took about 8 ms a time step against
@@ -186,22 +232,66 @@ Lock run CPU time (open)
    cells hold 450 of the loop's about 620 transistors, and the steps crowd at the
    VCO's edges (10 to 15 ps for 1 to 3 ns at each edge).
 
-Cause of 'timestep too small' (open)
-   The failure reproduces in a few seconds with the VCO alone, its references
-   from ideal sources and a 2 ns step limit. In every case the solver accepted
-   a 1.5 to 2 ns step across the start of a comparator output edge (l or u
-   rising) and then no smaller step converged. ngspice's default charge
-   tolerance, chgtol = 1e-14 C, is larger than the charge on any switching node
-   of the VCO (a few fF at 1 V), so the truncation-error control never sees
-   those nodes and strides across the edge. Over 20 VCO runs of 10 us (five
-   corners and crossings, four control voltages) 9 stopped with the default,
-   none with chgtol = 1e-15 C (1.8 times the steps) or 1e-16 C (2.7 times),
-   and 5 with the trapezoidal rule at 1e-15 C. The whole loop with 1e-16 C took
-   2.3 times the CPU of the default. Neither fits the lock run's budget yet,
-   so the deck keeps its step limit. Wire caps on the comparator outputs, a
-   plain resistor in place of the comparator's rppd, longer switching devices,
-   no state leak, the sparse solver and node damping each moved the failure
-   without removing it.
+Cause of 'timestep too small'
+   The failure reproduces in a few seconds with the VCO alone and its
+   reference. With ``set ngdebug`` the failing step reports NaN on every node,
+   so the transistor model (PSP, loaded through OSDI) returned NaN in a Newton
+   iteration, and every retry from there, down to steps of 1e-21 s, gave NaN
+   again. It happens where the solver takes a 1 to 2 ns step while a
+   comparator output rises slowly into the threshold of the inverter behind
+   it, so that the inverter and the latch flip inside one step. ngspice's
+   default charge tolerance, chgtol = 1e-14 C, is larger than the charge on
+   any switching node of the VCO (a few fF at 1 V), so the truncation-error
+   control never sees those nodes and strides across the edge. With the latch
+   VCO, 2 of 24 runs of 6 us (six corners and crossings, four control
+   voltages) stopped with the default settings and no step limit, and none
+   with chgtol = 1e-15 C. The whole loop at slow_cold with chgtol = 1e-15 C
+   and no step limit still stopped at 0.33 us, on the lower comparator's
+   output rising at 0.3 V/ns. With a 0.5 or 1 ns step limit, or with
+   chgtol = 1e-16 C, its first 2 us ran through. The lock deck now runs with
+   chgtol = 1e-15 C and a 0.5 ns step limit, twice the old limit. The cause is
+   known but not removed: the model has no limiting of its own, and a faster
+   comparator output stage would make the flip a sharper event that the step
+   control sees early.
+
+Lock run CPU time against the solver settings (open)
+   Three-microsecond hand runs of the lock deck at tt (one thread, while
+   other runs shared the cores) show where the time goes. With the old 0.25 ns
+   limit the run took 17,229 time points in 289 s. chgtol = 1e-15 C without a
+   limit took 16,031 points in 337 s, and with a 0.5 ns limit 18,851 in
+   330 s, so the step limit is not what costs the time. chgtol = 1e-16 C took
+   26,504 points in 523 s. A reltol of 1e-3 or 3e-4 in place of 1e-4 stopped
+   with 'timestep too small' at 0.39 to 0.43 us. Of the points between 2.5
+   and 3 us, 58% are steps of 1 to 10 ps within a few ns after each CLK edge,
+   while the edge runs through the VCO's latch and buffers and the divider's
+   flip-flops. Each time point costs about 16 ms, nearly all of it in the
+   evaluation of the loop's about 620 transistors, 450 of them in the logic's
+   kit cells. A lock run therefore stays near 25 to 45 min on one thread.
+
+Loop gain
+---------
+
+Integral-gain spread carried by the VCO
+   make loop-gain measures Gm of the amplifier with the clocked IB_EA, C_INT,
+   R_Z, K_VCO at the 16 MHz point and the FVC level at each corner and
+   crossing, and forms w_I = Gm/C_INT * K_VCO * V/f. Before the VCO was
+   re-centred, w_I spread 1.78:1 over the corners and 2.77:1 over the
+   crossings, and K_VCO alone 2.4:1 (9.1 MHz/V at slow_cold, where VCTRL sat
+   on the flat end of the tuning curve, against 21.9 MHz/V at slow_cold_bcs).
+   A tail current that follows C*T would have made Gm/C_INT flat and removed
+   the cold boost that partly offset slow_cold, so it was not pursued. After
+   the re-centring and the smaller tail, w_I is 0.746 per us at tt and spreads
+   1.18:1 over the corners and 2.39:1 over the crossings (schematic blocks).
+   fast_hot_low_wcs has the lowest gain (0.405 per us), and its lock deck
+   still takes 8.5 us to lock there, because the linear tail after the slew
+   boost dominates.
+
+VCTRL headroom under mismatch (open)
+   Ten mismatch samples of the VCO alone at slow_cold (ss, 1.08 V, -40 C, wcs)
+   put the 16 MHz point at 0.675 V mean with a 27 mV sigma, so mean + 3 sigma is
+   0.755 V, above the 0.73 V budget. The narrow rppd resistors, the shorter
+   follower pair and the comparator offsets are the candidates; the share of
+   each is not separated yet.
 
 Mismatch bench
 --------------

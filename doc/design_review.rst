@@ -113,16 +113,21 @@ The status column says what has been built against each finding so far.
        of the period, with a 20 nA leak. It is dynamic storage, not the SR latch
        that the specification names.
      - departs from the specification
-     - A static cross-coupled SR latch set and reset by the comparators, held in
-       the charging state by a new RST_N pin of the VCO. Not built yet.
-     - listed in signoff/pending (vco_latch)
+     - A static latch of two NAND gates, set and reset by the comparators and
+       held in the charging state by the VCO's new RST_N pin. Built.
+     - lock bench (the VCO starts at RST_N at every corner), vco_temp and
+       bias_loops, which release or hold RST_N
    * - V2
      - At slow_cold the loop locks at VCTRL = 0.78 V and the free-running VCO
        needs 0.82 V, against 0.83 V of amplifier swing and a 0.73 V budget.
      - blocks locked_frequency at crossings and under mismatch
-     - Re-centre the VCO's tuning. The lock bench now prints the headroom
-       VDD - VCTRL, and the row vctrl_headroom (at least 0.35 V) holds it.
-     - lock bench at every corner (vctrl_headroom); open in signoff/pending
+     - The VCTRL follower ran into triode. A wider follower pair, a lower-VSG
+       load, R_D of 114 kohm and 9% more I_F put 16 MHz at 0.67 V at
+       slow_cold and 0.31 to 0.51 V elsewhere. The lock bench prints the
+       headroom VDD - VCTRL, held by the row vctrl_headroom (at least 0.35 V).
+     - lock bench at every corner (vctrl_headroom); with ten mismatch samples
+       of the VCO alone at slow_cold, mean + 3 sigma is 0.755 V, over the
+       budget (signoff/pending, vctrl_headroom_mismatch)
    * - V3
      - The VX/R loops of fll_ref and of the VCO and the sampled reference OTA
        loop had no margin shown. The new bench found 19 deg (tt) and -3.3 deg
@@ -138,28 +143,40 @@ The status column says what has been built against each finding so far.
      - vco_temp samples -40, 27 and 125 C only, so a drift with curvature can
        peak unseen in between.
      - false pass of vco_temperature_drift
-     - At least seven temperatures with the worst reported. Not built yet.
-     - listed in signoff/pending (vco_temp_points)
+     - Eight temperatures from -40 to 125 C, the worst taken by fll/vco_temp.py
+       from the bench's log. At tt the worst is at 100 C.
+     - vco_temp (vco_temperature_drift), pytest cases of fll/vco_temp.py
    * - V5
      - The lock figures move with the solver's step limit, and the lock deck
        stops with 'timestep too small' at tt with REF at 30% or 70% duty and at
        two crossings.
      - voids the lock rows
-     - Cause traced to the charge tolerance (see the design notes); the deck
-       still runs with its 0.25 ns step limit.
-     - listed in signoff/pending (lock_step_limit, lock_duty)
+     - Traced to a NaN from the transistor model in a Newton iteration across
+       the VCO's latch flip, after a step that the default charge tolerance let
+       stride across the edge (see the design notes). The deck runs with
+       chgtol = 1e-15 C and a 0.5 ns step limit, twice the old one, so a step
+       limit is still in place.
+     - lock bench at the corners, make lock-duty, the step-halving run in the
+       design notes; lock_step_limit stays in signoff/pending
    * - V6
      - One lock run takes 25 to 45 min on one thread, against 12 min.
      - CI over its 30 min target
-     - Profiled (see the design notes); not met yet.
+     - Profiled against the solver settings (see the design notes). Most
+       points are picosecond steps after each CLK edge, and the logic's kit
+       cells are most of the device load. Not met.
      - listed in signoff/pending (lock_cpu_time)
    * - V7
      - 23.3% overshoot at ss, 1.08 V, -40 C with bcs passives; lock at 8.5 us at
        ff, 1.08 V, 125 C with wcs passives. The integral gain follows
        1/(T*R*C), about 3:1 between those crossings.
      - step_overshoot missed at a crossing
-     - Flatten the integral gain over temperature and passives. Not built yet.
-     - listed in signoff/pending (loop_gain_spread)
+     - Measured with make loop-gain: K_VCO, not the amplifier, carried most of
+       the spread, because slow_cold sat on the flat end of the VCO's tuning
+       curve. After the re-centring of V2 the integral gain spreads 1.20:1 over
+       the corners and 2.54:1 over the crossings, within the 2:1 and 3:1
+       budget, and the amplifier's tail was cut to a fifth of IB_EA to bring
+       the typical gain back.
+     - make loop-gain, and the lock deck at the crossings (doc/crossings.rst)
    * - F1
      - The SC reference passes no charge in .op, .dc and .ac, so IB_EA is zero
        there.

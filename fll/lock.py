@@ -12,6 +12,8 @@ import sys
 
 import numpy as np
 
+from fll import report
+
 STEP_TIME = 11e-6
 BASELINE = (10e-6, 11e-6)
 LOCK_BAND = 0.01
@@ -115,15 +117,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=None)
     args = parser.parse_args(argv)
     vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
-    try:
-        found = figures(*read_table(args.table), vdd)
-    except MeasureError as error:
-        print(f"lock: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return report.run("lock", lambda: figures(*read_table(args.table), vdd), MeasureError)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -40,46 +40,46 @@ The FVC pair is drawn (doc/fvc_pair_layout.png), and every loop bench simulates
 its extraction (capacitance only) beside the other blocks' schematics, which
 carry estimated wire loads. The lock figures below come from three hand runs of
 `signoff sim signoff/fll.toml lock --corner CORNER` on the committed circuits,
-one thread each, and are measured from the waveforms by `fll/lock.py`.
+one thread each with eight runs side by side, and are measured from the
+waveforms by `fll/lock.py`.
 
 | Row (limit) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| locked_frequency (15.76 to 16.24 MHz), extracted pair | 15.996 MHz | 16.029 MHz | 16.000 MHz |
-| lock_time (at most 10 us) | 6.0 us | 6.0 us | 5.0 us |
-| step_overshoot (at most 15%) | 1.5% | 2.2% | 0.3% |
-| supply_current (at most 600 uA, tt) | 167 uA | | |
-| vctrl_headroom (at least 0.35 V, own row) | 0.65 V | 0.30 V (missed) | 0.97 V |
+| locked_frequency (15.76 to 16.24 MHz), extracted pair | 15.994 MHz | 15.996 MHz | 16.006 MHz |
+| lock_time (at most 10 us) | 6.0 us | 6.5 us | 4.0 us |
+| step_overshoot (at most 15%) | 1.1% | 0.05% | 0.4% |
+| supply_current (at most 600 uA, tt) | 168 uA | | |
+| vctrl_headroom (at least 0.35 V, own row) | 0.69 V | 0.41 V | 0.97 V |
 | clocked IB_EA, against 3 uA in the DC and AC benches | 3.06 uA | 3.23 uA | 2.67 uA |
-| locked FVC outputs VA, VB | 0.564, 0.564 V | 0.547, 0.545 V | 0.541, 0.541 V |
+| locked FVC outputs VA, VB | 0.564, 0.564 V | 0.547, 0.547 V | 0.541, 0.541 V |
 
-At slow_cold the 2% step has moved the frequency by only 1.20% when the run
-ends at 16 us, so its overshoot is read against a final value that is still
-rising. Each lock run took about 25 min at tt and fast_hot and 45 min at
-slow_cold, with about 100,000 time points, against the plan's 12 min.
+Each run took 44 min (tt), 42 min (fast_hot) and 70 min (slow_cold) of CPU with eight
+runs sharing the cores, with 115,000 to 120,000 accepted and 42,000 to 47,000
+rejected time points, against the plan's 12 min. The lock deck runs with a
+charge tolerance of 1 fC and a 0.5 ns step limit. A copy of the fast_hot run
+with the limit halved moved the locked frequency by 0.0006% and the overshoot
+by 0.0003 points. At tt with REF at 30% and 70% duty (`make lock-duty`
+settings) the loop locked at 16.072 and 15.922 MHz in 6.0 us.
 
 The pair's own configuration, `signoff run signoff/fvc_pair.toml`, ended
 SIGNOFF PASS in a hand run: no DRC error, an LVS match of 76 devices and 18
 ports, 20,532 um2, 635 fF of extracted wiring, and the fvc bench (extracted)
 at 0.565 V (tt), 0.547 V (slow_cold) and 0.542 V (fast_hot) for both FVCs. The
-planted layout fault (one capacitor unit in the wrong group) is caught by LVS.
+planted layout fault (one capacitor unit in the wrong group) is caught by LVS,
+and the planted circuit fault (a PTAT sink in fll_ref ten times too wide) moves
+the VCO's drift at tt to +7.9%, which vco_temp catches (hand run).
 
-.ci/run on a clean clone of commit 4c2450f (the circuits and benches of this
-release) gave the same lock figures. `signoff run signoff/fll.toml` ended
-SIGNOFF OPEN, with every failing item in `signoff/pending`, and
-`signoff/fvc_pair.toml` ended SIGNOFF PASS. The run took 52 min wall and
-124 CPU-min on 8 cores, against the 30 min target. It gave these figures:
+Other figures from hand runs of single benches on the committed circuits:
 
 | Row (limit) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| buffer_phase_margin (at least 60 deg) | 81.4 deg | 89.1 deg | 74.3 deg |
-| vref2_startup (at most 5 us) | 2.11 us | 2.19 us | 2.17 us |
-| mismatch_error (3 sigma within 3%), extracted pair | -1.18 to +1.25% | | |
-| vco_temperature_drift (within 4%, tt, three temperatures) | -0.25% | | |
+| vco_temperature_drift (within 4%, tt, eight temperatures) | +1.38% at 100 C | | |
+| ref_loop_phase_margin, vco_floor_loop_phase_margin (own rows, at least 45 deg) | 61.2, 83.8 deg | | |
+| sc_reference_overshoot (own row, at most 20%) | 16.9% | | |
 
-The local loops (bias_loops, schematic, in the same run) have 60 to
-67 deg of phase margin in fll_ref's VX/R_Q loop and 70 to 92 deg in the VCO's
-floor loop, and the sampled reference loop overshoots by 15.6 to 18.3% per
-period after a current step, with no alternation. The crossings are recorded in
+The integral gain of the loop (`make loop-gain`, schematic blocks) is
+0.746 per us at tt and spreads 1.18:1 over the three corners and 2.39:1 over
+the crossings, against the plan's 2:1 and 3:1. The crossings are recorded in
 doc/crossings.rst. What is not met or not built yet is listed in
 `signoff/pending`.
 
@@ -95,6 +95,8 @@ not installed by this project. Python packages come from `requirements.txt`.
     make layout     # draws the FVC pair into build/layout/fvc_pair.gds
     make lock       # builds logic and layout and runs the lock bench at the typical corner
     make check      # pytest, then signoff run on signoff/fll.toml and signoff/fvc_pair.toml
+    make lock-duty  # the lock bench at tt with REF at 30% and 70% duty
+    make loop-gain  # factors of the integral gain at the corners and crossings
     make crossings  # each block's shortest bench at the crossings, outside CI, into doc/crossings.rst
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only
@@ -111,9 +113,9 @@ packages, builds the logic from source, prints `signoff/pending` and runs
 | rtl/ | The logic and its synthesis script |
 | layout/ | The drawing script of the FVC pair |
 | benches/ | ngspice decks, one for each transistor row of the specification |
-| fll/ | Measurement code for the lock run |
+| fll/ | Measurement code for the lock run and the VCO's drift |
 | signoff/ | The sign-off configurations, the locked limits and the open items |
 | crossings/ | The configuration that adds the crossings to the three corners |
-| scripts/ | Logic netlist, lock plot and crossings report |
+| scripts/ | Logic netlist, lock plot, crossings report and loop-gain table |
 | doc/ | Design review, design notes, crossings and plots |
 | tests/ | pytest cases of the measurement code, and the planted faults |
