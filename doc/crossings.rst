@@ -72,7 +72,12 @@ These rows were missed:
      - vco_temp
      - slow_cold_bcs
      - schematic
-     - -9.9065 % (at least -4, at most 4) at slow_cold_bcs
+     - -8.60709 % (at least -4, at most 4) at slow_cold_bcs
+   * - vco_temperature_drift
+     - vco_temp
+     - fast_hot_low_bcs
+     - schematic
+     - -4.12313 % (at least -4, at most 4) at fast_hot_low_bcs
 
 
 These runs failed or gave no result, and count as failures:
@@ -84,16 +89,7 @@ These runs failed or gave no result, and count as failures:
      - Crossing
      - What happened
    * - lock
-     - slow_cold_bcs
-     - not run (no log)
-   * - lock
      - slow_cold_wcs
-     - not run (no log)
-   * - lock
-     - fast_hot_low_bcs
-     - not run (no log)
-   * - lock
-     - fast_hot_low_wcs
      - not run (no log)
 
 
@@ -122,30 +118,30 @@ buffer_loop
      - schematic
      - schematic
    * - ugf_hz
-     - 3.1994e+06
-     - 2.732e+06
-     - 2.1836e+06
-     - 1.8281e+06
+     - 3.1997e+06
+     - 2.7321e+06
+     - 2.184e+06
+     - 1.8282e+06
    * - ph_ugf
-     - -100.39
-     - -90.877
-     - -106.01
-     - -98.313
+     - -100.31
+     - -90.806
+     - -105.93
+     - -98.248
    * - gain_1k
      - 68.707
      - 67.438
      - 66.207
      - 64.761
    * - phase_margin_deg
-     - 79.607
-     - 89.123
-     - 73.993
-     - 81.687
+     - 79.693
+     - 89.194
+     - 74.072
+     - 81.752
    * - ugf_mhz
-     - 3.1994
-     - 2.732
-     - 2.1836
-     - 1.8281
+     - 3.1997
+     - 2.7321
+     - 2.184
+     - 1.8282
    * - dc_gain_db
      - 68.707
      - 67.438
@@ -211,20 +207,20 @@ startup
      - 7.8254e-06
      - 6.3372e-06
    * - t_vref2
-     - 1.5867e-06
+     - 1.5707e-06
      - 2.0572e-06
-     - 2.2633e-06
-     - 2.7965e-06
+     - 2.2336e-06
+     - 2.764e-06
    * - t_ib
-     - 2.0183e-06
-     - 2.1904e-06
-     - 1.9974e-06
+     - 2.0178e-06
+     - 2.1903e-06
+     - 1.9973e-06
      - 2.0986e-06
    * - t_settle_us
-     - 2.0183
-     - 2.1904
-     - 2.2633
-     - 2.7965
+     - 2.0178
+     - 2.1903
+     - 2.2336
+     - 2.764
 
 
 vco_temp
@@ -250,65 +246,75 @@ vco_temp
      - 1.08
      - 1.08
    * - tp
-     - 4.8849e-07..9.1267e-07
-     - 6.1559e-07..1.3442e-06
-     - 4.5068e-07..9.0078e-07
-     - 6.2265e-07..1.2846e-06
+     - 4.6515e-07..8.5536e-07
+     - 6.139e-07..1.2544e-06
+     - 4.1729e-07..8.4385e-07
+     - 5.7025e-07..1.2019e-06
    * - r1
-     - 0.5387..0.60549
-     - 0.51639..0.59199
-     - 0.41024..0.4963
-     - 0.38696..0.48203
+     - 0.53869..0.60549
+     - 0.51637..0.59198
+     - 0.41021..0.49626
+     - 0.3869..0.48198
    * - xlow
-     - 0.52413..0.59519
-     - 0.50011..0.57605
-     - 0.39656..0.48809
-     - 0.37309..0.47127
+     - 0.52326..0.59393
+     - 0.49861..0.5757
+     - 0.39574..0.48742
+     - 0.37235..0.47071
+   * - vctrl_16mhz
+     - 0.3834
+     - 0.66875
+     - 0.33134
+     - 0.53073
+   * - floor_mhz_m40
+     - 11.691
+     - 7.9717
+     - 12.26
+     - 8.56
+   * - floor_mhz_27
+     - 12.902
+     - 8.4001
+     - 12.274
+     - 8.5711
+   * - floor_mhz_125
+     - 12.851
+     - 8.3574
+     - 11.85
+     - 8.32
    * - f27_mhz
      - 16
-     - 15.986
      - 16
      - 16
-   * - f_m40_mhz
-     - 14.415
-     - 16.245
-     - 15.401
-     - 15.804
-   * - f_125_mhz
-     - 16.723
-     - 15.657
-     - 16.267
-     - 15.858
-   * - vctrl_16mhz
-     - 0.37553
-     - 0.81693
-     - 0.32603
-     - 0.59637
+     - 15.999
    * - drift_pct
-     - -9.9065
-     - -2.0556
-     - -3.7456
-     - -1.2213
+     - -8.6071
+     - 1.8075
+     - -4.1231
+     - -1.8519
+   * - drift_worst_temp_c
+     - -40
+     - 100
+     - -40
+     - -40
    * - undershoot_mv
-     - 14.576
-     - 16.28
-     - 13.681
-     - 13.867
-   * - floor_mhz_m40
-     - 10.957
-     - 7.4394
-     - 11.46
-     - 7.9753
-   * - floor_mhz_27
-     - 12.098
-     - 7.8365
-     - 11.467
-     - 7.9814
-   * - floor_mhz_125
-     - 12.033
-     - 7.788
-     - 11.101
-     - 7.7845
+     - 15.43
+     - 17.759
+     - 14.47
+     - 14.554
+   * - temperatures
+     - 8
+     - 8
+     - 8
+     - 8
+   * - temp_min_c
+     - -40
+     - -40
+     - -40
+     - -40
+   * - temp_max_c
+     - 125
+     - 125
+     - 125
+     - 125
 
 
 bias_loops
@@ -329,65 +335,65 @@ bias_loops
      - schematic, extracted fvc_pair
      - schematic, extracted fvc_pair
    * - ref_ugf
-     - 1.1501e+07
+     - 1.1502e+07
      - 1.1198e+07
-     - 8.5682e+06
-     - 8.1559e+06
+     - 8.5686e+06
+     - 8.1562e+06
    * - ref_ph
      - -111.1
      - -113.28
      - -114.17
      - -112.4
    * - vco_ugf
-     - 2.3807e+06
-     - 1.7757e+06
-     - 2.8701e+06
-     - 2.2969e+06
+     - 2.387e+06
+     - 1.7823e+06
+     - 2.9049e+06
+     - 2.3352e+06
    * - vco_ph
-     - -96.236
-     - -88.174
-     - -109.27
-     - -101.53
+     - -94.873
+     - -86.897
+     - -107.49
+     - -99.753
    * - ref_pm_deg
-     - 68.9
+     - 68.899
      - 66.718
      - 65.83
-     - 67.598
+     - 67.597
    * - ref_ugf_mhz
-     - 11.501
+     - 11.502
      - 11.198
-     - 8.5681
-     - 8.1559
+     - 8.5686
+     - 8.1562
    * - vco_pm_deg
-     - 83.764
-     - 91.826
-     - 70.733
-     - 78.47
+     - 85.127
+     - 93.103
+     - 72.507
+     - 80.247
    * - vco_ugf_mhz
-     - 2.3807
-     - 1.7757
-     - 2.8701
-     - 2.2969
+     - 2.387
+     - 1.7823
+     - 2.9049
+     - 2.3352
    * - ref_ota_step_mv
      - 11.396
      - 10.43
      - 16.391
      - 14.884
    * - ref_ota_overshoot_pct
-     - 17.977
+     - 17.976
      - 15.582
      - 19.324
-     - 16.389
+     - 16.388
    * - ref_ota_alternations
      - 0
      - 0
      - 0
      - 0
    * - ref_ota_drift_pct
-     - -0.087931
-     - 1.0279
-     - 1.3225
-     - 0.2192
+     - -0.088349
+     - 1.028
+     - 1.3222
+     - 0.21951
 
 
 mismatch
@@ -403,70 +409,70 @@ mismatch
      - fast_hot_low_bcs
      - fast_hot_low_wcs
    * - netlist
-     - schematic
-     - schematic
-     - schematic
-     - schematic
+     - schematic, extracted fvc_pair
+     - schematic, extracted fvc_pair
+     - schematic, extracted fvc_pair
+     - schematic, extracted fvc_pair
    * - amp_zero
-     - 0.59963..0.60026(sigma 0.000352)
-     - 0.59963..0.60026(sigma 0.000352)
-     - 0.6008..0.60129(sigma 0.000276)
-     - 0.6008..0.60129(sigma 0.000276)
+     - 0.59846..0.60158(sigma 0.00165)
+     - 0.59846..0.60158(sigma 0.00165)
+     - 0.59997..0.60298(sigma 0.00156)
+     - 0.59997..0.60298(sigma 0.00156)
    * - va_odd
-     - 0.62421..0.63458(sigma 0.00525)
-     - 0.60561..0.616(sigma 0.0052)
-     - 0.57111..0.57561(sigma 0.00252)
-     - 0.54309..0.54712(sigma 0.00222)
+     - 0.55566..0.56259(sigma 0.00356)
+     - 0.54971..0.55706(sigma 0.00389)
+     - 0.50875..0.5108(sigma 0.00105)
+     - 0.49345..0.49554(sigma 0.00105)
    * - vb_odd
-     - 0.62678..0.63496(sigma 0.00424)
-     - 0.60789..0.61628(sigma 0.00422)
-     - 0.57308..0.57676(sigma 0.00191)
-     - 0.54493..0.54779(sigma 0.00159)
+     - 0.55752..0.5626(sigma 0.00259)
+     - 0.55125..0.55692(sigma 0.00283)
+     - 0.51011..0.51234(sigma 0.00117)
+     - 0.49471..0.49637(sigma 0.000841)
    * - va_even
-     - 0.62452..0.63464(sigma 0.00513)
-     - 0.60812..0.61811(sigma 0.005)
-     - 0.57413..0.57892(sigma 0.00275)
-     - 0.54381..0.548(sigma 0.00233)
+     - 0.55568..0.56253(sigma 0.00362)
+     - 0.55189..0.55902(sigma 0.0039)
+     - 0.51127..0.51367(sigma 0.00121)
+     - 0.49399..0.49617(sigma 0.00115)
    * - vb_even
-     - 0.62693..0.63499(sigma 0.00412)
-     - 0.61029..0.61839(sigma 0.00406)
-     - 0.57604..0.57956(sigma 0.00197)
-     - 0.54557..0.54847(sigma 0.0016)
+     - 0.5577..0.56244(sigma 0.0024)
+     - 0.55365..0.55879(sigma 0.00257)
+     - 0.51257..0.51468(sigma 0.00106)
+     - 0.49519..0.49671(sigma 0.000759)
    * - amp_os_mv
-     - -0.3744..0.2591(sigma 0.352)
-     - -0.3744..0.2591(sigma 0.352)
-     - 0.8006..1.2935(sigma 0.276)
-     - 0.8006..1.2935(sigma 0.276)
+     - -1.544..1.5756(sigma 1.65)
+     - -1.544..1.5756(sigma 1.65)
+     - -0.0345..2.9752(sigma 1.56)
+     - -0.0345..2.9752(sigma 1.56)
    * - bufa_os_mv
-     - -1.3428..-0.60779(sigma 0.389)
-     - -1.3428..-0.60779(sigma 0.389)
-     - -1.3588..-0.51454(sigma 0.429)
-     - -1.3588..-0.51454(sigma 0.429)
+     - -0.12583..0.71296(sigma 0.453)
+     - -0.12583..0.71296(sigma 0.453)
+     - -0.11356..0.88289(sigma 0.538)
+     - -0.11356..0.88289(sigma 0.538)
    * - bufb_os_mv
-     - -0.95459..1.2323(sigma 1.21)
-     - -0.95459..1.2323(sigma 1.21)
-     - -0.90573..1.2581(sigma 1.18)
-     - -0.90573..1.2581(sigma 1.18)
+     - -0.038037..0.88682(sigma 0.52)
+     - -0.038038..0.88682(sigma 0.52)
+     - 0.041725..1.1022(sigma 0.594)
+     - 0.041725..1.1022(sigma 0.594)
    * - va_v
-     - 0.62436..0.63461(sigma 0.00519)
-     - 0.60686..0.61706(sigma 0.0051)
-     - 0.57262..0.57727(sigma 0.00264)
-     - 0.54344..0.54756(sigma 0.00228)
+     - 0.55567..0.56256(sigma 0.00359)
+     - 0.5508..0.55804(sigma 0.00389)
+     - 0.51001..0.51224(sigma 0.00111)
+     - 0.49372..0.49585(sigma 0.0011)
    * - vb_v
-     - 0.62686..0.63497(sigma 0.00418)
-     - 0.60909..0.61734(sigma 0.00414)
-     - 0.57456..0.57816(sigma 0.00193)
-     - 0.54525..0.54803(sigma 0.0016)
+     - 0.55761..0.56252(sigma 0.0025)
+     - 0.55245..0.55785(sigma 0.0027)
+     - 0.51134..0.51351(sigma 0.00111)
+     - 0.49495..0.49654(sigma 0.000799)
    * - fvc_share_pct
-     - 0.057388..0.39736(sigma 0.172)
-     - 0.045672..0.3654(sigma 0.161)
-     - 0.082734..0.33769(sigma 0.131)
-     - 0.085607..0.33163(sigma 0.128)
+     - -0.0062931..0.61398(sigma 0.311)
+     - -0.033898..0.5587(sigma 0.297)
+     - -0.04075..0.45763(sigma 0.251)
+     - -0.046649..0.43827(sigma 0.244)
    * - f_error_pct
-     - 0.14601..0.75063(sigma 0.311)
-     - 0.13683..0.72898(sigma 0.307)
-     - -0.027094..0.50116(sigma 0.284)
-     - -0.030142..0.50388(sigma 0.289)
+     - 0.077247..0.5136(sigma 0.237)
+     - 0.025882..0.45727(sigma 0.229)
+     - -0.28352..0.11499(sigma 0.21)
+     - -0.31337..0.083926(sigma 0.206)
 
 
 lock
@@ -482,7 +488,132 @@ lock
      - fast_hot_low_bcs
      - fast_hot_low_wcs
    * - netlist
+     - schematic, extracted fvc_pair
      - failed
-     - failed
-     - failed
-     - failed
+     - schematic, extracted fvc_pair
+     - schematic, extracted fvc_pair
+   * - idd_avg
+     - -0.00014407
+     -  
+     - -0.00021634
+     - -0.00018634
+   * - vdd_avg
+     - 1.08
+     -  
+     - 1.08
+     - 1.08
+   * - vctrl_locked
+     - 0.43241
+     -  
+     - 0.31529
+     - 0.52847
+   * - va_locked
+     - 0.5501
+     -  
+     - 0.512
+     - 0.49256
+   * - vb_locked
+     - 0.5497
+     -  
+     - 0.51179
+     - 0.49039
+   * - vx_start
+     - 0.59813
+     -  
+     - 0.55156
+     - 0.52679
+   * - idd_start
+     - -0.0001385
+     -  
+     - -0.00021559
+     - -0.00017701
+   * - t_vctrl_rise
+     - 1.2745e-06
+     -  
+     - 1.1778e-06
+     - 1.1653e-06
+   * - ib_ea_avg
+     - 2.7169e-06
+     -  
+     - 2.5327e-06
+     - 2.9106e-06
+   * - idd_ua
+     - 144.07
+     -  
+     - 216.34
+     - 186.34
+   * - supply_start_ua
+     - 138.5
+     -  
+     - 215.59
+     - 177.01
+   * - vx_start_v
+     - 0.59813
+     -  
+     - 0.55156
+     - 0.52679
+   * - vctrl_locked_v
+     - 0.43241
+     -  
+     - 0.31529
+     - 0.52847
+   * - va_locked_v
+     - 0.5501
+     -  
+     - 0.512
+     - 0.49256
+   * - vb_locked_v
+     - 0.5497
+     -  
+     - 0.51179
+     - 0.49039
+   * - t_vctrl_rise_us
+     - 1.2745
+     -  
+     - 1.1778
+     - 1.1653
+   * - ib_ea_ua
+     - 2.7169
+     -  
+     - 2.5327
+     - 2.9106
+   * - vctrl_headroom_v
+     - 0.64759
+     -  
+     - 0.76471
+     - 0.55153
+   * - time_points
+     - 1.2338e+05
+     -  
+     - 1.1044e+05
+     - 1.0887e+05
+   * - f_locked_mhz
+     - 16.004
+     -  
+     - 16.013
+     - 16.03
+   * - t_lock_us
+     - 7.0001
+     -  
+     - 5.5001
+     - 8.5001
+   * - overshoot_pct
+     - 11.876
+     -  
+     - 0.91431
+     - 2.1411
+   * - f_end_mhz
+     - 16.322
+     -  
+     - 16.326
+     - 16.235
+   * - step_pct
+     - 1.9892
+     -  
+     - 1.9543
+     - 1.2807
+   * - baseline_spread_pct
+     - 0.068671
+     -  
+     - 0.019414
+     - 0.15163

@@ -244,29 +244,34 @@ Cause of 'timestep too small'
    any switching node of the VCO (a few fF at 1 V), so the truncation-error
    control never sees those nodes and strides across the edge. With the latch
    VCO, 2 of 24 runs of 6 us (six corners and crossings, four control
-   voltages) stopped with the default settings and no step limit, and none
-   with chgtol = 1e-15 C. The whole loop at slow_cold with chgtol = 1e-15 C
-   and no step limit still stopped at 0.33 us, on the lower comparator's
+   voltages) stopped with the default settings and steps of up to 0.5 ns
+   (the print step), and none with chgtol = 1e-15 C. The whole loop at
+   slow_cold with chgtol = 1e-15 C and steps of up to 2 ns still stopped at
+   0.33 us, on the lower comparator's
    output rising at 0.3 V/ns. With a 0.5 or 1 ns step limit, or with
    chgtol = 1e-16 C, its first 2 us ran through. The lock deck now runs with
-   chgtol = 1e-15 C and a 0.5 ns step limit, twice the old limit. The cause is
-   known but not removed: the model has no limiting of its own, and a faster
-   comparator output stage would make the flip a sharper event that the step
-   control sees early.
+   chgtol = 1e-15 C and a 0.5 ns step limit, twice the old limit, and it ran
+   through at the three corners, at tt with REF at 30% and 70% duty, and at
+   slow_cold_bcs, fast_hot_low_bcs and fast_hot_low_wcs. The cause is found
+   but not removed in the circuit. A faster comparator output stage would
+   make the flip a sharper event that the step control sees early, and it is
+   not built yet.
 
 Lock run CPU time against the solver settings (open)
    Three-microsecond hand runs of the lock deck at tt (one thread, while
    other runs shared the cores) show where the time goes. With the old 0.25 ns
-   limit the run took 17,229 time points in 289 s. chgtol = 1e-15 C without a
-   limit took 16,031 points in 337 s, and with a 0.5 ns limit 18,851 in
+   limit the run took 17,229 time points in 289 s. chgtol = 1e-15 C with a
+   5 ns limit took 16,031 points in 337 s, and with a 0.5 ns limit 18,851 in
    330 s, so the step limit is not what costs the time. chgtol = 1e-16 C took
-   26,504 points in 523 s. A reltol of 1e-3 or 3e-4 in place of 1e-4 stopped
+   26,504 points in 523 s with a 5 ns limit. A reltol of 1e-3 or 3e-4 in place of 1e-4 stopped
    with 'timestep too small' at 0.39 to 0.43 us. Of the points between 2.5
    and 3 us, 58% are steps of 1 to 10 ps within a few ns after each CLK edge,
    while the edge runs through the VCO's latch and buffers and the divider's
-   flip-flops. Each time point costs about 16 ms, nearly all of it in the
+   flip-flops. Each time point costs 16 to 21 ms, nearly all of it in the
    evaluation of the loop's about 620 transistors, 450 of them in the logic's
-   kit cells. A lock run therefore stays near 25 to 45 min on one thread.
+   kit cells. The full lock runs of the deck as committed took 42 to 44 min
+   (tt, fast_hot) and 70 min (slow_cold) of CPU with eight runs sharing the
+   cores.
 
 Loop gain
 ---------
@@ -278,8 +283,11 @@ Integral-gain spread carried by the VCO
    re-centred, w_I spread 1.78:1 over the corners and 2.77:1 over the
    crossings, and K_VCO alone 2.4:1 (9.1 MHz/V at slow_cold, where VCTRL sat
    on the flat end of the tuning curve, against 21.9 MHz/V at slow_cold_bcs).
-   A tail current that follows C*T would have made Gm/C_INT flat and removed
-   the cold boost that partly offset slow_cold, so it was not pursued. After
+   By an estimate from the measured factors, a tail current that follows C*T
+   would have made Gm/C_INT flat and removed the cold boost that partly
+   offset slow_cold, so it was not pursued. A tail that follows C*C*R was
+   tried in fvc_reference and its second reference loop rang and collapsed
+   at the bcs corners, so it was not kept either. After
    the re-centring and the smaller tail, w_I is 0.746 per us at tt and spreads
    1.18:1 over the corners and 2.39:1 over the crossings (schematic blocks).
    fast_hot_low_wcs has the lowest gain (0.405 per us), and its lock deck

@@ -175,7 +175,9 @@ The status column says what has been built against each finding so far.
        curve. After the re-centring of V2 the integral gain spreads 1.20:1 over
        the corners and 2.54:1 over the crossings, within the 2:1 and 3:1
        budget, and the amplifier's tail was cut to a fifth of IB_EA to bring
-       the typical gain back.
+       the typical gain back. The lock deck now gives 11.9% overshoot at
+       slow_cold_bcs, and still locks at 8.5 us at fast_hot_low_wcs, so the
+       margin there is not reached (signoff/pending, loop_gain_spread).
      - make loop-gain, and the lock deck at the crossings (doc/crossings.rst)
    * - F1
      - The SC reference passes no charge in .op, .dc and .ac, so IB_EA is zero

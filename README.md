@@ -69,17 +69,32 @@ planted layout fault (one capacitor unit in the wrong group) is caught by LVS,
 and the planted circuit fault (a PTAT sink in fll_ref ten times too wide) moves
 the VCO's drift at tt to +7.9%, which vco_temp catches (hand run).
 
-Other figures from hand runs of single benches on the committed circuits:
+.ci/run on a clean clone of commit b4dcc2f (the circuits and benches of this
+release) with an empty HOME exited 0. It gave the same lock figures as the
+hand runs above. `signoff run signoff/fll.toml` ended SIGNOFF OPEN, with 14 of
+20 spec items met and every failing item in `signoff/pending`, and the planted
+circuit fault (a PTAT sink in fll_ref ten times too wide) was caught by
+vco_temp. `signoff/fvc_pair.toml` ended SIGNOFF PASS. The run took 70 min wall
+and 171 CPU-min on 8 cores, against the 30 min target. It gave these figures:
 
 | Row (limit) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| vco_temperature_drift (within 4%, tt, eight temperatures) | +1.38% at 100 C | | |
-| ref_loop_phase_margin, vco_floor_loop_phase_margin (own rows, at least 45 deg) | 61.2, 83.8 deg | | |
-| sc_reference_overshoot (own row, at most 20%) | 16.9% | | |
+| buffer_phase_margin (at least 60 deg) | 81.5 deg | 89.2 deg | 74.4 deg |
+| vref2_startup (at most 5 us) | 2.11 us | 2.19 us | 2.17 us |
+| mismatch_error (3 sigma within 3%), extracted pair | -1.26 to +1.27% | | |
+| vco_temperature_drift (within 4%, tt, eight temperatures) | +1.38% (at 100 C) | | |
+
+The local loops (bias_loops, schematic, in the same run) have 60.0 to
+66.7 deg of phase margin in fll_ref's VX/R_Q loop and 72.1 to 93.1 deg in the
+VCO's floor loop, and the sampled reference loop overshoots by 15.6 to 18.3%
+per period after a current step, with no alternation.
 
 The integral gain of the loop (`make loop-gain`, schematic blocks) is
 0.746 per us at tt and spreads 1.18:1 over the three corners and 2.39:1 over
-the crossings, against the plan's 2:1 and 3:1. The crossings are recorded in
+the crossings, against the plan's 2:1 and 3:1. At the crossings slow_cold_bcs,
+fast_hot_low_bcs and fast_hot_low_wcs the lock deck locked at 16.004 to
+16.030 MHz, with the largest overshoot (11.9%) at slow_cold_bcs and the longest
+lock time (8.5 us) at fast_hot_low_wcs. Every crossing run is recorded in
 doc/crossings.rst. What is not met or not built yet is listed in
 `signoff/pending`.
 
