@@ -44,7 +44,12 @@ meas tran tp TRIG v(clk) VAL=$half RISE=3 TARG v(clk) VAL=$half RISE=13
 let f = 10/tp/1e6
 set f_b = $&f
 repeat 2
-  let vn = $v_b + (16 - $f_b)*($v_b - $v_a)/($f_b - $f_a)
+  * A search that has already landed on 16 MHz keeps its control voltage
+  let vn = $v_b
+  let slope = $f_b - $f_a
+  if abs(slope) > 1e-6
+    let vn = $v_b + (16 - $f_b)*($v_b - $v_a)/slope
+  end
   if vn < 0.05
     let vn = 0.05
   end

@@ -119,5 +119,6 @@ def main(argv=None):
     vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
     return report.run("lock", lambda: figures(*read_table(args.table), vdd), MeasureError)
 
+
 if __name__ == "__main__":
     sys.exit(main())

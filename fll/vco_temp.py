@@ -88,5 +88,6 @@ def read_lines(path):
     except OSError as error:
         raise MeasureError(f"can't read {path}: {error}") from None
 
+
 if __name__ == "__main__":
     sys.exit(main())
