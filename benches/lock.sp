@@ -40,7 +40,7 @@ cclk clk 0 50f
 * an edge. A Newton iteration across the VCO's latch flip then gives NaN in the
 * transistor model, and no smaller step recovers. chgtol = 1 fC resolves the
 * edges, and the 0.5 ns step limit catches the slow comparator output ahead of
-* the flip, which chgtol alone did not at slow_cold.
+* the flip, which chgtol with 2 ns steps did not at slow_cold.
 .option chgtol=1e-15
 
 .control

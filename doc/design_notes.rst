@@ -189,6 +189,12 @@ State latch and reset
    as before, so the delays that the temperature compensation relies on are
    unchanged.
 
+Worst drift lost between transients
+   The first eight-temperature deck kept its worst drift in a vector made
+   with ``let``, and every transient opened a new plot, so the figure printed
+   empty. The deck now prints one line for each temperature, and
+   fll/vco_temp.py takes the worst from the log, with its own pytest cases.
+
 Drift with curvature
    With eight temperatures in vco_temp the drift at tt peaks at 100 C
    (+1.38%) and is smaller at both ends of the range, so three temperatures
