@@ -19,6 +19,10 @@ xvco vdd 0 vctrl vx vref1 vref2 ib_vco rst_n clk vco
 cclk clk 0 10f
 
 .option method=gear reltol=1e-4
+* The VCO's switching nodes hold a few fC, below the default chgtol of 10 fC, so
+* the step control would stride across an edge into the latch flip, where the
+* transistor model returns NaN (doc/design_notes.rst); as in the lock deck.
+.option chgtol=1e-15
 
 .control
 set num_threads=1

@@ -4,9 +4,9 @@
 * R_Z length; 75u gives about 20k
 .param rz_len=75u
 
-* tail, a fifth of IB_EA
-xmde  IB_EA IB_EA VSS VSS sg13_lv_nmos w=16u l=4u ng=4  $ IB_EA diode, five times the tail
-xmt   tail  IB_EA VSS VSS sg13_lv_nmos w=3.2u l=4u      $ 0.6 uA at 3 uA in, Gm near 10 uS; with K_VCO it sets the integral gain
+* tail, about a sixth of IB_EA
+xmde  IB_EA IB_EA VSS VSS sg13_lv_nmos w=16u l=4u ng=4  $ IB_EA diode, six times the tail
+xmt   tail  IB_EA VSS VSS sg13_lv_nmos w=2.7u l=4u      $ 0.55 uA at 3.3 uA in, Gm near 8.5 uS; with K_VCO and the FVC level it sets the integral gain
 cw1   tail  VSS 5f  $ est. wire
 
 * input pair

@@ -15,7 +15,7 @@ cw2 vn VSS 5f  $ est. wire
 * xmsu1 keeps su high until the core conducts, so the zero-current state is no
 * solution of the DC operating point either.
 xmsu1 su VSS VDD VDD sg13_lv_pmos w=0.5u l=20u          $ about 0.4 uA pull-up, acts during the supply ramp
-xmsu2 su vn VSS VSS sg13_lv_nmos w=8u l=2u              $ copy of xmn1, sinks I0 and overrides xmsu1
+xmsu2 su vn VSS VSS sg13_lv_nmos w=16u l=2u ng=2       $ 2x xmn1: sinks 2*I0, holds su low against xmsu1 at ss, 1.32 V, -40 C
 xmsu3 vp su VSS VSS sg13_lv_nmos w=0.5u l=4u            $ long L keeps its leakage negligible when off
 
 * VX: NMOS Vgs multiplier (x2.3) plus PTAT drop, zero TC near 0.6 V

@@ -16,7 +16,7 @@ cw6 ota_d1 VSS 2f  $ est. wire
 cw7 ota_out VSS 4f  $ est. wire
 
 * reference device
-xmref ref ota_out VDD VDD sg13_lv_pmos w=2.5u l=16u  $ one unit, a quarter of each I_C output
+xmref ref ota_out VDD VDD sg13_lv_pmos w=2.3u l=16u  $ 8% under a quarter of each I_C output, for the drawn C1's wiring
 
 * The OTA drives only the small reference device directly. The mirror bus
 * hangs behind the zero resistor, so its gates (about 5 pF) act as the

@@ -120,10 +120,17 @@ VX 8% low at the fast, hot, 1.08 V crossing (open)
    (below the budget), because that corner had been held up by its 1.32 V
    supply, and it left the crossings at 0.520 to 0.558 V. The change was not
    kept. Meeting the budget there needs a VX generator that is less tied to
-   the NMOS threshold. The same work found that at ss, -40 C and 1.32 V the
-   start-up node sits at 0.28 V, so xmsu3 is half on and lifts VX by about
-   30 mV. A start-up sink of twice xmn1 cures it in a hand run; it is not
-   in the circuit yet.
+   the NMOS threshold.
+
+Start-up transistor half on at ss, -40 C and 1.32 V
+   The start-up sense device xmsu2 was a copy of xmn1 and sank I0 against the
+   0.4 uA pull-up. At ss, -40 C and 1.32 V with wcs passives that was not
+   enough: the start-up node sat at 0.28 V, xmsu3 was half on and pulled on
+   the core, and VX read 0.638 V (operating points of fll_ref alone, hand
+   deck). xmsu2 is now twice xmn1 (16/2 um, two fingers): the node sits at
+   25 mV there (19 mV with bcs passives), 8 to 22 mV at tt and at ss and ff
+   with 1.08 and 1.32 V and typical passives, VX is 0.627 V, and the startup
+   bench still settles in 2.19 us at slow_cold (signoff sim, schematic).
 
 VCO
 ---
@@ -195,6 +202,16 @@ Worst drift lost between transients
    empty. The deck now prints one line for each temperature, and
    fll/vco_temp.py takes the worst from the log, with its own pytest cases.
 
+vco_temp stopped at fast_hot after the start-up change
+   With the larger start-up sink in fll_ref, vco_temp stopped with 'timestep
+   too small' at fast_hot, at 1.15 and 2.20 us of three of its transients,
+   and at the fast_hot_low_bcs crossing. The deck still ran on ngspice's
+   default charge tolerance of 10 fC, which the lock deck had left for the
+   reason in 'Cause of timestep too small' below. With chgtol = 1e-15 C it
+   runs at the three corners and gives the same drift as before at tt
+   (+1.405% against +1.40497%) and slow_cold (+1.804% against +1.811%), and
+   -2.67% at fast_hot (signoff sim, schematic).
+
 Drift with curvature
    With eight temperatures in vco_temp the drift at tt peaks at 100 C
    (+1.38%) and is smaller at both ends of the range, so three temperatures
@@ -220,13 +237,36 @@ Step limit halved at fast_hot
    0.25 ns limit gave 16.0058 MHz and 0.3624%, so the figures move by 0.0006%
    and 0.0003 points (hand runs of the generated deck, extracted pair).
 
-REF duty cycle moves the locked frequency (open)
+REF duty cycle moves the locked frequency (open, cause found)
    At tt the lock deck ran through with REF at 30% and 70% duty (make
    lock-duty settings, extracted pair) and locked at 16.072 and 15.922 MHz,
    against 15.994 MHz at 50%, with 6.0 us lock time and 0.57% and 1.48%
    overshoot. The share of about +-0.5% is inside the locked_frequency row,
-   but it is an error that the plan's budget does not list, and its cause in
-   the sequencers or the SC reference is not found yet.
+   but it is an error that the plan's budget does not list.
+
+   The fvc bench with REF at 30%, 50% and 70% duty (hand copies of the deck
+   with a duty parameter, signoff sim at tt) finds it in the drawn pair: on
+   the extracted pair VA - VB is -3.3 mV at 30% and +2.9 mV at 70%, about
+   +-0.5% of the 0.61 V level, and on the schematic it stays within 0.2 mV.
+   The cause is coupling in the drawn pair. While C1a shares with the hold
+   node during REF high, C1b charges, and its ramp couples through the 37 fF
+   between C1a and C1b (extracted) into the shared node for the length of the
+   share window. The charge left on the hold node therefore grows with REF's
+   duty, while B's sequencer runs on the divided VCO clock at 50%. The hold
+   node's own 9 and 10 fF to C1a and C1b add the rest. The schematic with the
+   same capacitors added by hand gives the split: 36 fF between C1a and C1b
+   gives -2.5 and +2.0 mV, and 10 fF from the hold node to each C1 gives -0.6
+   and +1.0 mV.
+
+   Attempt 1, a VSS track on each side of every hold-node trunk and channel
+   track in the layout script (hand copy): DRC and LVS clean and the planted
+   layout fault still caught, 21,068 um2 against 20,532, and the hold node's
+   coupling to its C1s fell from 19 to 6 fF. VA - VB became -2.7 and +2.2 mV,
+   since the C1a to C1b coupling was untouched. It was not kept, because the
+   larger share needs a new track order and array pattern for C1a and C1b
+   (their units sit edge to edge in the checkerboard, and their trunks and
+   tracks run side by side), and the hold-node shields belong in that
+   redraw.
 
 Lock run CPU time, first profile
    With the step limit, one lock run takes 25 min at tt and fast_hot and 45 min
@@ -279,6 +319,32 @@ Lock run CPU time against the solver settings (open)
    (tt, fast_hot) and 70 min (slow_cold) of CPU with eight runs sharing the
    cores.
 
+   A second set of 2 us hand runs of the generated tt deck (one thread, six
+   runs side by side) compared the integration settings against the deck as
+   committed, which took 11,034 accepted and 3,669 rejected points, 49,341
+   iterations and 167 s:
+
+   - default chgtol (10 fC): 7,154 and 1,649 points, 125 s;
+   - trtol = 20: 8,561 and 2,464 points, 140 s;
+   - trapezoidal integration: 8,818 and 2,493 points, 135 s;
+   - itl4 = 40: the same points as committed, so no step is rejected for the
+     Newton limit; every rejection is a truncation-error rejection;
+   - reltol = 1e-3: stopped with 'timestep too small' at 1.58 us;
+   - reltol = 1e-3 with backward Euler (maxord = 1): 7,985 and 2,910 points,
+     176 s, and with 5 ns steps it stopped at 1.18 us;
+   - reltol = 3e-4 with backward Euler: 240 s.
+
+   None is more than a quarter faster, and the faster ones are those that
+   the VCO-alone runs showed to stop at some corners. In the full tt run
+   between 10 and 11 us there are 7,616 points: each CLK edge brings about
+   100 steps of 3 to 10 ps within 0.7 ns, each REF edge about 176, and the
+   0.5 ns limit fills the rest. For each step under 20 ps between 1.3 and
+   1.5 us, the node that moved most was spread over the VCO's latch and
+   buffers, CLK and the logic's flip-flops, so no single node sets the step.
+   The lock run is long because about 620 transistors are evaluated at every
+   iteration while an edge runs through some fifteen stages, and solver
+   settings do not change that.
+
 Loop gain
 ---------
 
@@ -300,12 +366,33 @@ Integral-gain spread carried by the VCO
    still takes 8.5 us to lock there, because the linear tail after the slew
    boost dominates.
 
+Overshoot at slow_cold_bcs after the FVC level was raised
+   Raising I_C by 8% for the FVC level (FVC pair layout, below) raised IB_EA
+   and with it Gm, and the FVC gain, which follows the level, by as much
+   again. make loop-gain gave 0.877 per us at tt, 1.149 per us at
+   slow_cold_bcs and a spread of 2.45:1 over the crossings, and the lock
+   deck at slow_cold_bcs (make crossings) overshot by 19.9% against the
+   15% row, where it had been 11.9%. At fast_hot a hand lock run took 5.5 us
+   with 2.0% overshoot, against 4.0 us and 0.4%. The amplifier's tail is now
+   2.7 um wide instead of 3.2 um, a sixth of IB_EA instead of a fifth, so
+   that Gm times the level is back where it was: make loop-gain gives
+   0.720 per us at tt, spreads of 1.17:1 over the corners and 2.34:1 over the
+   crossings, 0.918 per us at slow_cold_bcs and 0.393 per us at
+   fast_hot_low_wcs (schematic blocks).
+
 VCTRL headroom under mismatch (open)
    Ten mismatch samples of the VCO alone at slow_cold (ss, 1.08 V, -40 C, wcs)
    put the 16 MHz point at 0.675 V mean with a 27 mV sigma, so mean + 3 sigma is
-   0.755 V, above the 0.73 V budget. The narrow rppd resistors, the shorter
-   follower pair and the comparator offsets are the candidates; the share of
-   each is not separated yet.
+   0.755 V, above the 0.73 V budget. The same ten seeds with mismatch turned
+   off (mm_ok = 0) in parts of the circuit separate the shares: 18.5 mV sigma
+   with the comparators free of mismatch, 27.6 mV with fll_ref free of it,
+   and 16.6 mV with mismatch in the comparators alone (hand runs, VCO and
+   fll_ref alone at slow_cold). The comparators' 6/0.35 um input pairs and
+   the rest of the VCO (follower pair, mirrors, resistors) carry about equal
+   shares, and the reference little. Halving the comparators' offset alone
+   would leave mean + 3 sigma near 0.736 V, so the fix needs larger input
+   pairs and larger V-to-I devices together, and a re-centring after it,
+   which is not done yet.
 
 Mismatch bench
 --------------
@@ -352,11 +439,17 @@ Period-to-period alternation
    reordered so that each C1 track has only VSS or a share_n line beside it,
    which leaves 1.5 to 1.9 mV.
 
-FVC level below its budget (open)
+FVC level below its budget
    The extracted C1 carries about 11% more capacitance than its units (106 to
    111 fF of wiring, of which 36 fF of C1a to C1b coupling counts twice), so the
-   pair sits at 0.542 to 0.565 V instead of 0.60 V +- 5%. Restoring it takes
-   about 6% more C_R, for example by drawing C_R in the same surroundings.
+   pair sat at 0.542 to 0.565 V instead of 0.60 V +- 5%. The reference device
+   in fvc_reference is now 2.3 um wide instead of a quarter (2.5 um) of each
+   I_C output, so I_C and the level rise by 8%. The fvc bench on the extracted
+   pair (signoff sim signoff/fvc_pair.toml fvc) gives 0.610 V at tt, 0.591 V at
+   slow_cold and 0.584 V at fast_hot for both FVCs. The level now follows the
+   ratio of two device widths as well as C_R/C1; the two share length and
+   finger width, and the ratio is common to both FVCs, so it moves only the
+   level and not VA - VB.
 
 DRC slips
    Metal2 end caps at the device Via1s (104 errors) and Via2s beyond the end of
