@@ -72,25 +72,12 @@ These rows were missed:
      - vco_temp
      - slow_cold_bcs
      - schematic
-     - -8.60709 % (at least -4, at most 4) at slow_cold_bcs
+     - -8.58125 % (at least -4, at most 4) at slow_cold_bcs
    * - vco_temperature_drift
      - vco_temp
      - fast_hot_low_bcs
      - schematic
-     - -4.12313 % (at least -4, at most 4) at fast_hot_low_bcs
-
-
-These runs failed or gave no result, and count as failures:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Crossing
-     - What happened
-   * - lock
-     - slow_cold_wcs
-     - not run (no log)
+     - -4.12938 % (at least -4, at most 4) at fast_hot_low_bcs
 
 
 Figures
@@ -118,33 +105,33 @@ buffer_loop
      - schematic
      - schematic
    * - ugf_hz
-     - 3.1997e+06
+     - 3.1999e+06
      - 2.7321e+06
-     - 2.184e+06
-     - 1.8282e+06
+     - 2.1841e+06
+     - 1.8283e+06
    * - ph_ugf
-     - -100.31
-     - -90.806
-     - -105.93
-     - -98.248
+     - -100.26
+     - -90.765
+     - -105.88
+     - -98.208
    * - gain_1k
      - 68.707
-     - 67.438
+     - 67.439
      - 66.207
      - 64.761
    * - phase_margin_deg
-     - 79.693
-     - 89.194
-     - 74.072
-     - 81.752
+     - 79.742
+     - 89.235
+     - 74.12
+     - 81.792
    * - ugf_mhz
-     - 3.1997
+     - 3.1999
      - 2.7321
-     - 2.184
-     - 1.8282
+     - 2.1841
+     - 1.8283
    * - dc_gain_db
      - 68.707
-     - 67.438
+     - 67.439
      - 66.207
      - 64.761
    * - vout_dc
@@ -174,53 +161,53 @@ startup
    * - iref_op_ua
      - 32.64
      - 26.485
-     - 56.241
-     - 45.598
+     - 56.179
+     - 45.521
    * - ib_op_ua
      - 4.2159
      - 3.4046
-     - 7.8254
-     - 6.3372
+     - 7.8167
+     - 6.3262
    * - vx_v
      - 0.59813
      - 0.58844
-     - 0.55156
-     - 0.52678
+     - 0.55102
+     - 0.52596
    * - vref1_v
      - 0.60551
      - 0.592
-     - 0.41026
-     - 0.38698
+     - 0.4101
+     - 0.38674
    * - vref2_v
      - 0.84757
      - 0.8312
-     - 0.62631
-     - 0.59279
+     - 0.62593
+     - 0.59222
    * - vr2_end
      - 0.84757
      - 0.8312
-     - 0.62631
-     - 0.59279
+     - 0.62593
+     - 0.59222
    * - ib_end
      - 4.2159e-06
      - 3.4046e-06
-     - 7.8254e-06
-     - 6.3372e-06
+     - 7.8167e-06
+     - 6.3262e-06
    * - t_vref2
-     - 1.5707e-06
-     - 2.0572e-06
-     - 2.2336e-06
-     - 2.764e-06
+     - 1.5938e-06
+     - 2.0828e-06
+     - 2.2428e-06
+     - 2.7715e-06
    * - t_ib
-     - 2.0178e-06
-     - 2.1903e-06
-     - 1.9973e-06
-     - 2.0986e-06
+     - 2.0169e-06
+     - 2.1924e-06
+     - 2.0129e-06
+     - 2.1165e-06
    * - t_settle_us
-     - 2.0178
-     - 2.1903
-     - 2.2336
-     - 2.764
+     - 2.0169
+     - 2.1924
+     - 2.2428
+     - 2.7715
 
 
 vco_temp
@@ -246,60 +233,60 @@ vco_temp
      - 1.08
      - 1.08
    * - tp
-     - 4.6515e-07..8.5536e-07
-     - 6.139e-07..1.2544e-06
-     - 4.1729e-07..8.4385e-07
-     - 5.7025e-07..1.2019e-06
+     - 4.656e-07..8.5589e-07
+     - 6.1392e-07..1.255e-06
+     - 4.1745e-07..8.4413e-07
+     - 5.7034e-07..1.2021e-06
    * - r1
-     - 0.53869..0.60549
-     - 0.51637..0.59198
-     - 0.41021..0.49626
-     - 0.3869..0.48198
+     - 0.53868..0.60549
+     - 0.51635..0.59198
+     - 0.41005..0.49626
+     - 0.38666..0.48197
    * - xlow
-     - 0.52326..0.59393
-     - 0.49861..0.5757
-     - 0.39574..0.48742
-     - 0.37235..0.47071
+     - 0.52314..0.59384
+     - 0.49849..0.5756
+     - 0.39559..0.48741
+     - 0.3721..0.47068
    * - vctrl_16mhz
-     - 0.3834
-     - 0.66875
-     - 0.33134
-     - 0.53073
+     - 0.38393
+     - 0.66942
+     - 0.33147
+     - 0.53084
    * - floor_mhz_m40
-     - 11.691
-     - 7.9717
-     - 12.26
-     - 8.56
+     - 11.684
+     - 7.9678
+     - 12.255
+     - 8.5577
    * - floor_mhz_27
-     - 12.902
-     - 8.4001
-     - 12.274
-     - 8.5711
+     - 12.893
+     - 8.3959
+     - 12.271
+     - 8.5688
    * - floor_mhz_125
-     - 12.851
-     - 8.3574
-     - 11.85
-     - 8.32
+     - 12.841
+     - 8.353
+     - 11.847
+     - 8.3189
    * - f27_mhz
      - 16
      - 16
      - 16
-     - 15.999
+     - 16
    * - drift_pct
-     - -8.6071
-     - 1.8075
-     - -4.1231
-     - -1.8519
+     - -8.5813
+     - 1.8044
+     - -4.1294
+     - -1.8662
    * - drift_worst_temp_c
      - -40
      - 100
      - -40
      - -40
    * - undershoot_mv
-     - 15.43
-     - 17.759
-     - 14.47
-     - 14.554
+     - 15.542
+     - 17.857
+     - 14.466
+     - 14.567
    * - temperatures
      - 8
      - 8
@@ -335,65 +322,65 @@ bias_loops
      - schematic, extracted fvc_pair
      - schematic, extracted fvc_pair
    * - ref_ugf
-     - 1.1502e+07
-     - 1.1198e+07
-     - 8.5686e+06
-     - 8.1562e+06
+     - 1.15e+07
+     - 1.1196e+07
+     - 8.5502e+06
+     - 8.1256e+06
    * - ref_ph
-     - -111.1
-     - -113.28
-     - -114.17
-     - -112.4
+     - -111.09
+     - -113.27
+     - -114.11
+     - -112.25
    * - vco_ugf
      - 2.387e+06
      - 1.7823e+06
-     - 2.9049e+06
-     - 2.3352e+06
+     - 2.9014e+06
+     - 2.33e+06
    * - vco_ph
      - -94.873
      - -86.897
-     - -107.49
-     - -99.753
+     - -107.5
+     - -99.768
    * - ref_pm_deg
-     - 68.899
-     - 66.718
-     - 65.83
-     - 67.597
+     - 68.911
+     - 66.733
+     - 65.891
+     - 67.746
    * - ref_ugf_mhz
-     - 11.502
-     - 11.198
-     - 8.5686
-     - 8.1562
+     - 11.5
+     - 11.196
+     - 8.5502
+     - 8.1256
    * - vco_pm_deg
      - 85.127
      - 93.103
-     - 72.507
-     - 80.247
+     - 72.498
+     - 80.232
    * - vco_ugf_mhz
      - 2.387
      - 1.7823
-     - 2.9049
-     - 2.3352
+     - 2.9014
+     - 2.33
    * - ref_ota_step_mv
-     - 11.396
-     - 10.43
-     - 16.391
-     - 14.884
+     - 11.787
+     - 10.808
+     - 17.029
+     - 15.463
    * - ref_ota_overshoot_pct
-     - 17.976
-     - 15.582
-     - 19.324
-     - 16.388
+     - 17.938
+     - 15.15
+     - 19.195
+     - 15.64
    * - ref_ota_alternations
      - 0
      - 0
      - 0
      - 0
    * - ref_ota_drift_pct
-     - -0.088349
-     - 1.028
-     - 1.3222
-     - 0.21951
+     - -0.11845
+     - 1.2001
+     - 1.0837
+     - 0.10054
 
 
 mismatch
@@ -414,65 +401,65 @@ mismatch
      - schematic, extracted fvc_pair
      - schematic, extracted fvc_pair
    * - amp_zero
-     - 0.59846..0.60158(sigma 0.00165)
-     - 0.59846..0.60158(sigma 0.00165)
-     - 0.59997..0.60298(sigma 0.00156)
-     - 0.59997..0.60298(sigma 0.00156)
+     - 0.5983..0.60179(sigma 0.00191)
+     - 0.5983..0.60179(sigma 0.00191)
+     - 0.6002..0.60348(sigma 0.00173)
+     - 0.6002..0.60348(sigma 0.00173)
    * - va_odd
-     - 0.55566..0.56259(sigma 0.00356)
-     - 0.54971..0.55706(sigma 0.00389)
-     - 0.50875..0.5108(sigma 0.00105)
-     - 0.49345..0.49554(sigma 0.00105)
+     - 0.60034..0.60802(sigma 0.00392)
+     - 0.59407..0.60225(sigma 0.00427)
+     - 0.54679..0.54914(sigma 0.00121)
+     - 0.53066..0.53323(sigma 0.00128)
    * - vb_odd
-     - 0.55752..0.5626(sigma 0.00259)
-     - 0.55125..0.55692(sigma 0.00283)
-     - 0.51011..0.51234(sigma 0.00117)
-     - 0.49471..0.49637(sigma 0.000841)
+     - 0.6023..0.608(sigma 0.00291)
+     - 0.59576..0.60206(sigma 0.00315)
+     - 0.54821..0.5508(sigma 0.00135)
+     - 0.53199..0.53405(sigma 0.00103)
    * - va_even
-     - 0.55568..0.56253(sigma 0.00362)
-     - 0.55189..0.55902(sigma 0.0039)
-     - 0.51127..0.51367(sigma 0.00121)
-     - 0.49399..0.49617(sigma 0.00115)
+     - 0.60025..0.60782(sigma 0.00395)
+     - 0.59632..0.60421(sigma 0.00425)
+     - 0.54986..0.55255(sigma 0.00135)
+     - 0.53138..0.534(sigma 0.00135)
    * - vb_even
-     - 0.5577..0.56244(sigma 0.0024)
-     - 0.55365..0.55879(sigma 0.00257)
-     - 0.51257..0.51468(sigma 0.00106)
-     - 0.49519..0.49671(sigma 0.000759)
+     - 0.60242..0.60772(sigma 0.00269)
+     - 0.59823..0.60395(sigma 0.00286)
+     - 0.55118..0.55362(sigma 0.00122)
+     - 0.5326..0.53451(sigma 0.000954)
    * - amp_os_mv
-     - -1.544..1.5756(sigma 1.65)
-     - -1.544..1.5756(sigma 1.65)
-     - -0.0345..2.9752(sigma 1.56)
-     - -0.0345..2.9752(sigma 1.56)
+     - -1.704..1.7908(sigma 1.91)
+     - -1.704..1.7908(sigma 1.91)
+     - 0.2014..3.4765(sigma 1.73)
+     - 0.2014..3.4765(sigma 1.73)
    * - bufa_os_mv
      - -0.12583..0.71296(sigma 0.453)
      - -0.12583..0.71296(sigma 0.453)
      - -0.11356..0.88289(sigma 0.538)
      - -0.11356..0.88289(sigma 0.538)
    * - bufb_os_mv
-     - -0.038037..0.88682(sigma 0.52)
+     - -0.038038..0.88682(sigma 0.52)
      - -0.038038..0.88682(sigma 0.52)
      - 0.041725..1.1022(sigma 0.594)
      - 0.041725..1.1022(sigma 0.594)
    * - va_v
-     - 0.55567..0.56256(sigma 0.00359)
-     - 0.5508..0.55804(sigma 0.00389)
-     - 0.51001..0.51224(sigma 0.00111)
-     - 0.49372..0.49585(sigma 0.0011)
+     - 0.6003..0.60792(sigma 0.00394)
+     - 0.59519..0.60323(sigma 0.00426)
+     - 0.54832..0.55085(sigma 0.00127)
+     - 0.53102..0.53361(sigma 0.00131)
    * - vb_v
-     - 0.55761..0.56252(sigma 0.0025)
-     - 0.55245..0.55785(sigma 0.0027)
-     - 0.51134..0.51351(sigma 0.00111)
-     - 0.49495..0.49654(sigma 0.000799)
+     - 0.60236..0.60786(sigma 0.0028)
+     - 0.59699..0.603(sigma 0.003)
+     - 0.5497..0.55221(sigma 0.00127)
+     - 0.5323..0.53428(sigma 0.00099)
    * - fvc_share_pct
-     - -0.0062931..0.61398(sigma 0.311)
-     - -0.033898..0.5587(sigma 0.297)
-     - -0.04075..0.45763(sigma 0.251)
-     - -0.046649..0.43827(sigma 0.244)
+     - -0.010446..0.5984(sigma 0.306)
+     - -0.037877..0.54292(sigma 0.292)
+     - -0.048658..0.44761(sigma 0.25)
+     - -0.052762..0.42897(sigma 0.243)
    * - f_error_pct
-     - 0.077247..0.5136(sigma 0.237)
-     - 0.025882..0.45727(sigma 0.229)
-     - -0.28352..0.11499(sigma 0.21)
-     - -0.31337..0.083926(sigma 0.206)
+     - 0.016017..0.47(sigma 0.234)
+     - -0.028261..0.41324(sigma 0.225)
+     - -0.37639..0.038205(sigma 0.211)
+     - -0.40786..0.0058252(sigma 0.209)
 
 
 lock
@@ -489,131 +476,131 @@ lock
      - fast_hot_low_wcs
    * - netlist
      - schematic, extracted fvc_pair
-     - failed
+     - schematic, extracted fvc_pair
      - schematic, extracted fvc_pair
      - schematic, extracted fvc_pair
    * - idd_avg
-     - -0.00014407
-     -  
-     - -0.00021634
-     - -0.00018634
+     - -0.00014489
+     - -0.00013021
+     - -0.00021695
+     - -0.00018689
    * - vdd_avg
      - 1.08
-     -  
+     - 1.08
      - 1.08
      - 1.08
    * - vctrl_locked
-     - 0.43241
-     -  
-     - 0.31529
-     - 0.52847
+     - 0.43214
+     - 0.66995
+     - 0.31526
+     - 0.52885
    * - va_locked
-     - 0.5501
-     -  
-     - 0.512
-     - 0.49256
+     - 0.59418
+     - 0.5903
+     - 0.5514
+     - 0.53014
    * - vb_locked
-     - 0.5497
-     -  
-     - 0.51179
-     - 0.49039
+     - 0.59419
+     - 0.59062
+     - 0.551
+     - 0.52666
    * - vx_start
      - 0.59813
-     -  
-     - 0.55156
-     - 0.52679
+     - 0.58844
+     - 0.55102
+     - 0.52596
    * - idd_start
-     - -0.0001385
-     -  
-     - -0.00021559
-     - -0.00017701
+     - -0.00013883
+     - -0.00011426
+     - -0.00021605
+     - -0.00017728
    * - t_vctrl_rise
-     - 1.2745e-06
-     -  
-     - 1.1778e-06
-     - 1.1653e-06
+     - 1.2737e-06
+     - 1.3724e-06
+     - 1.1876e-06
+     - 1.168e-06
    * - ib_ea_avg
-     - 2.7169e-06
-     -  
-     - 2.5327e-06
-     - 2.9106e-06
+     - 2.9341e-06
+     - 3.4835e-06
+     - 2.7279e-06
+     - 3.1329e-06
    * - idd_ua
-     - 144.07
-     -  
-     - 216.34
-     - 186.34
+     - 144.89
+     - 130.21
+     - 216.95
+     - 186.89
    * - supply_start_ua
-     - 138.5
-     -  
-     - 215.59
-     - 177.01
+     - 138.83
+     - 114.26
+     - 216.05
+     - 177.28
    * - vx_start_v
      - 0.59813
-     -  
-     - 0.55156
-     - 0.52679
+     - 0.58844
+     - 0.55102
+     - 0.52596
    * - vctrl_locked_v
-     - 0.43241
-     -  
-     - 0.31529
-     - 0.52847
+     - 0.43214
+     - 0.66995
+     - 0.31526
+     - 0.52885
    * - va_locked_v
-     - 0.5501
-     -  
-     - 0.512
-     - 0.49256
+     - 0.59418
+     - 0.5903
+     - 0.5514
+     - 0.53014
    * - vb_locked_v
-     - 0.5497
-     -  
-     - 0.51179
-     - 0.49039
+     - 0.5942
+     - 0.59062
+     - 0.551
+     - 0.52666
    * - t_vctrl_rise_us
-     - 1.2745
-     -  
-     - 1.1778
-     - 1.1653
+     - 1.2737
+     - 1.3724
+     - 1.1876
+     - 1.168
    * - ib_ea_ua
-     - 2.7169
-     -  
-     - 2.5327
-     - 2.9106
+     - 2.9341
+     - 3.4835
+     - 2.7279
+     - 3.1328
    * - vctrl_headroom_v
-     - 0.64759
-     -  
-     - 0.76471
-     - 0.55153
+     - 0.64786
+     - 0.41005
+     - 0.76474
+     - 0.55115
    * - time_points
-     - 1.2338e+05
-     -  
-     - 1.1044e+05
-     - 1.0887e+05
+     - 1.2329e+05
+     - 1.1922e+05
+     - 1.1014e+05
+     - 1.0924e+05
    * - f_locked_mhz
-     - 16.004
-     -  
-     - 16.013
-     - 16.03
+     - 15.996
+     - 15.995
+     - 16.021
+     - 16.055
    * - t_lock_us
+     - 6.5001
      - 7.0001
-     -  
-     - 5.5001
-     - 8.5001
+     - 4.5001
+     - 9.0001
    * - overshoot_pct
-     - 11.876
-     -  
-     - 0.91431
-     - 2.1411
+     - 8.6416
+     - 0.33907
+     - 1.0695
+     - 2.5861
    * - f_end_mhz
-     - 16.322
-     -  
-     - 16.326
-     - 16.235
+     - 16.324
+     - 16.316
+     - 16.327
+     - 16.231
    * - step_pct
-     - 1.9892
-     -  
-     - 1.9543
-     - 1.2807
+     - 2.0489
+     - 2.0067
+     - 1.9109
+     - 1.0977
    * - baseline_spread_pct
-     - 0.068671
-     -  
-     - 0.019414
-     - 0.15163
+     - 0.042766
+     - 0.0081427
+     - 0.021328
+     - 0.18866

@@ -378,7 +378,10 @@ Overshoot at slow_cold_bcs after the FVC level was raised
    that Gm times the level is back where it was: make loop-gain gives
    0.720 per us at tt, spreads of 1.17:1 over the corners and 2.34:1 over the
    crossings, 0.918 per us at slow_cold_bcs and 0.393 per us at
-   fast_hot_low_wcs (schematic blocks).
+   fast_hot_low_wcs (schematic blocks). make crossings on the committed
+   circuits then gave 8.6% overshoot and 6.5 us at slow_cold_bcs, and
+   9.0 us with 2.6% overshoot at fast_hot_low_wcs, where the loop had still
+   not settled by 10 to 11 us (16.055 MHz).
 
 VCTRL headroom under mismatch (open)
    Ten mismatch samples of the VCO alone at slow_cold (ss, 1.08 V, -40 C, wcs)

@@ -175,9 +175,13 @@ The status column says what has been built against each finding so far.
        curve. After the re-centring of V2 the integral gain spreads 1.20:1 over
        the corners and 2.54:1 over the crossings, within the 2:1 and 3:1
        budget, and the amplifier's tail was cut to a fifth of IB_EA to bring
-       the typical gain back. The lock deck now gives 11.9% overshoot at
-       slow_cold_bcs, and still locks at 8.5 us at fast_hot_low_wcs, so the
-       margin there is not reached (signoff/pending, loop_gain_spread).
+       the typical gain back. The lock deck then gave 11.9% overshoot at
+       slow_cold_bcs and locked at 8.5 us at fast_hot_low_wcs. When I_C was
+       raised by 8% for the FVC level, the tail went to a sixth of IB_EA so
+       that Gm times the level stayed put (1.17:1 and 2.34:1); the lock deck
+       gives 8.6% at slow_cold_bcs and locks at 9.0 us at fast_hot_low_wcs,
+       so the margin at the low-gain end is not reached (signoff/pending,
+       loop_gain_spread).
      - make loop-gain, and the lock deck at the crossings (doc/crossings.rst)
    * - F1
      - The SC reference passes no charge in .op, .dc and .ac, so IB_EA is zero

@@ -38,65 +38,60 @@ RST_N ─► logic    FVC B ──► buffer B ──► VM2 ──┘          
 
 The FVC pair is drawn (doc/fvc_pair_layout.png), and every loop bench simulates
 its extraction (capacitance only) beside the other blocks' schematics, which
-carry estimated wire loads. The lock figures below come from three hand runs of
-`signoff sim signoff/fll.toml lock --corner CORNER` on the committed circuits,
-one thread each with eight runs side by side, and are measured from the
-waveforms by `fll/lock.py`.
+carry estimated wire loads. The figures below come from `.ci/run` on a clean
+clone of commit 7f3883c with an empty HOME (the circuits and benches of this
+release), and the lock figures are measured from the waveforms by
+`fll/lock.py`.
 
 | Row (limit) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| locked_frequency (15.76 to 16.24 MHz), extracted pair | 15.994 MHz | 15.996 MHz | 16.006 MHz |
-| lock_time (at most 10 us) | 6.0 us | 6.5 us | 4.0 us |
-| step_overshoot (at most 15%) | 1.1% | 0.05% | 0.4% |
-| supply_current (at most 600 uA, tt) | 168 uA | | |
+| locked_frequency (15.76 to 16.24 MHz), extracted pair | 15.992 MHz | 15.995 MHz | 16.007 MHz |
+| lock_time (at most 10 us) | 6.0 us | 7.0 us | 5.5 us |
+| step_overshoot (at most 15%) | 0.94% | 0.34% | 0.43% |
+| supply_current (at most 600 uA, tt) | 169 uA | | |
 | vctrl_headroom (at least 0.35 V, own row) | 0.69 V | 0.41 V | 0.97 V |
-| clocked IB_EA, against 3 uA in the DC and AC benches | 3.06 uA | 3.23 uA | 2.67 uA |
-| locked FVC outputs VA, VB | 0.564, 0.564 V | 0.547, 0.547 V | 0.541, 0.541 V |
+| clocked IB_EA, against 3 uA in the DC and AC benches | 3.30 uA | 3.48 uA | 2.88 uA |
+| locked FVC outputs VA, VB | 0.608, 0.609 V | 0.590, 0.591 V | 0.582, 0.582 V |
+| buffer_phase_margin (at least 60 deg) | 81.6 deg | 89.2 deg | 74.4 deg |
+| vref2_startup (at most 5 us) | 2.16 us | 2.19 us | 2.18 us |
+| mismatch_error (3 sigma within 3%), extracted pair | -1.27 to +1.24% | | |
+| vco_temperature_drift (within 4%, tt, eight temperatures) | +1.41% (at 100 C) | | |
 
-Each run took 44 min (tt), 42 min (fast_hot) and 70 min (slow_cold) of CPU with eight
-runs sharing the cores, with 115,000 to 120,000 accepted and 42,000 to 47,000
-rejected time points, against the plan's 12 min. The lock deck runs with a
-charge tolerance of 1 fC and a 0.5 ns step limit. A copy of the fast_hot run
+The local loops (bias_loops, schematic) have 60.2 to 66.7 deg of phase margin
+in fll_ref's VX/R_Q loop and 72.0 to 93.1 deg in the VCO's floor loop, and the
+sampled reference loop overshoots by 15.1 to 18.6% per period after a current
+step, with no alternation.
+
+In that run the lock runs took 45 min (tt), 43 min (fast_hot) and 77 min
+(slow_cold) of CPU, with 114,000 to 120,000 accepted and 41,000 to 47,000 rejected time
+points, against the plan's 12 min. The lock deck runs with a charge tolerance
+of 1 fC and a 0.5 ns step limit. On the circuits before this release's
+changes to the FVC level and the amplifier's tail, a copy of the fast_hot run
 with the limit halved moved the locked frequency by 0.0006% and the overshoot
-by 0.0003 points. At tt with REF at 30% and 70% duty (`make lock-duty`
-settings) the loop locked at 16.072 and 15.922 MHz in 6.0 us.
+by 0.0003 points, and at tt with REF at 30% and 70% duty (`make lock-duty`
+settings) the loop locked at 16.072 and 15.922 MHz in 6.0 us. The duty's
+share comes from coupling between the two sampling capacitors in the drawn
+pair (doc/design_notes.rst).
 
-The pair's own configuration, `signoff run signoff/fvc_pair.toml`, ended
-SIGNOFF PASS in a hand run: no DRC error, an LVS match of 76 devices and 18
-ports, 20,532 um2, 635 fF of extracted wiring, and the fvc bench (extracted)
-at 0.565 V (tt), 0.547 V (slow_cold) and 0.542 V (fast_hot) for both FVCs. The
-planted layout fault (one capacitor unit in the wrong group) is caught by LVS,
-and the planted circuit fault (a PTAT sink in fll_ref ten times too wide) moves
-the VCO's drift at tt to +7.9%, which vco_temp catches (hand run).
-
-.ci/run on a clean clone of commit b4dcc2f (the circuits and benches of this
-release) with an empty HOME exited 0. It gave the same lock figures as the
-hand runs above. `signoff run signoff/fll.toml` ended SIGNOFF OPEN, with 14 of
-20 spec items met and every failing item in `signoff/pending`, and the planted
-circuit fault (a PTAT sink in fll_ref ten times too wide) was caught by
-vco_temp. `signoff/fvc_pair.toml` ended SIGNOFF PASS. The run took 70 min wall
-and 171 CPU-min on 8 cores, against the 30 min target. It gave these figures:
-
-| Row (limit) | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| buffer_phase_margin (at least 60 deg) | 81.5 deg | 89.2 deg | 74.4 deg |
-| vref2_startup (at most 5 us) | 2.11 us | 2.19 us | 2.17 us |
-| mismatch_error (3 sigma within 3%), extracted pair | -1.26 to +1.27% | | |
-| vco_temperature_drift (within 4%, tt, eight temperatures) | +1.38% (at 100 C) | | |
-
-The local loops (bias_loops, schematic, in the same run) have 60.0 to
-66.7 deg of phase margin in fll_ref's VX/R_Q loop and 72.1 to 93.1 deg in the
-VCO's floor loop, and the sampled reference loop overshoots by 15.6 to 18.3%
-per period after a current step, with no alternation.
+`signoff run signoff/fll.toml` ended SIGNOFF OPEN, with 14 of 20 spec items
+met and every failing item in `signoff/pending`, and the planted circuit fault
+(a PTAT sink in fll_ref ten times too wide) was caught by vco_temp.
+`signoff run signoff/fvc_pair.toml` ended SIGNOFF PASS: no DRC error, an LVS
+match, 20,532 um2, and the fvc bench (extracted) at 0.610 V (tt), 0.591 V
+(slow_cold) and 0.584 V (fast_hot) for both FVCs; the planted layout fault (one
+capacitor unit in the wrong group) is caught by LVS. CI took 91 min wall
+and 205 CPU-min on 8 cores while `make crossings` ran beside it on up to six
+more threads, against the 30 min and 200 CPU-min targets; the run before,
+alone on the machine, took 70 min and 171 CPU-min.
 
 The integral gain of the loop (`make loop-gain`, schematic blocks) is
-0.746 per us at tt and spreads 1.18:1 over the three corners and 2.39:1 over
-the crossings, against the plan's 2:1 and 3:1. At the crossings slow_cold_bcs,
-fast_hot_low_bcs and fast_hot_low_wcs the lock deck locked at 16.004 to
-16.030 MHz, with the largest overshoot (11.9%) at slow_cold_bcs and the longest
-lock time (8.5 us) at fast_hot_low_wcs. Every crossing run is recorded in
-doc/crossings.rst. What is not met or not built yet is listed in
-`signoff/pending`.
+0.720 per us at tt and spreads 1.17:1 over the three corners and 2.34:1 over
+the crossings, against the plan's 2:1 and 3:1. At the four crossings
+(`make crossings`, on the same commit) the lock deck locked at 15.995 to
+16.055 MHz, with the largest overshoot (8.6%) at slow_cold_bcs and the longest
+lock time (9.0 us) at fast_hot_low_wcs, where the gain is lowest. Every
+crossing run is recorded in doc/crossings.rst. What is not met or not built
+yet is listed in `signoff/pending`.
 
 ![Lock run at tt](doc/lock_tt.png)
 
