@@ -450,9 +450,9 @@ FVC level below its budget
    I_C output, so I_C and the level rise by 8%. The fvc bench on the extracted
    pair (signoff sim signoff/fvc_pair.toml fvc) gives 0.610 V at tt, 0.591 V at
    slow_cold and 0.584 V at fast_hot for both FVCs. The level now follows the
-   ratio of two device widths as well as C_R/C1; the two share length and
-   finger width, and the ratio is common to both FVCs, so it moves only the
-   level and not VA - VB.
+   ratio of two device widths as well as C_R/C1; the two share their 16 um
+   length, and the ratio is common to both FVCs, so it moves only the level
+   and not VA - VB.
 
 DRC slips
    Metal2 end caps at the device Via1s (104 errors) and Via2s beyond the end of
