@@ -6,7 +6,7 @@
 
 * tail, about a sixth of IB_EA
 xmde  IB_EA IB_EA VSS VSS sg13_lv_nmos w=16u l=4u ng=4  $ IB_EA diode, six times the tail
-xmt   tail  IB_EA VSS VSS sg13_lv_nmos w=2.7u l=4u      $ 0.55 uA at 3.3 uA in, Gm near 8.5 uS; with K_VCO and the FVC level it sets the integral gain
+xmt   tail  IB_EA VSS VSS sg13_lv_nmos w=2.7u l=4u      $ 0.55 uA at 3.3 uA in, Gm near 8.3 uS; with K_VCO and the FVC level it sets the integral gain
 cw1   tail  VSS 5f  $ est. wire
 
 * input pair

@@ -299,9 +299,14 @@ Cause of 'timestep too small'
    chgtol = 1e-15 C and a 0.5 ns step limit, twice the old limit, and it ran
    through at the three corners, at tt with REF at 30% and 70% duty, and at
    slow_cold_bcs, fast_hot_low_bcs and fast_hot_low_wcs. The cause is found
-   but not removed in the circuit. A faster comparator output stage would
-   make the flip a sharper event that the step control sees early, and it is
-   not built yet.
+   but not removed in the circuit. A faster comparator output stage, which
+   would make the flip a sharper event that the step control sees early, was
+   tried on the VCO alone (24 runs of 6 us, six corners and crossings, four
+   control voltages, reltol = 1e-3 and 0.5 ns steps, where the committed VCO
+   stopped in 3 runs): four times the output current stopped in 1 run and
+   lowered the frequency by 14%, and 10 fF on each comparator output still
+   stopped. Neither was kept. Backward Euler (maxord = 1) stopped in none of
+   the 24, but it was no faster in the whole loop (next entry).
 
 Lock run CPU time against the solver settings (open)
    Three-microsecond hand runs of the lock deck at tt (one thread, while
@@ -452,7 +457,10 @@ FVC level below its budget
    slow_cold and 0.584 V at fast_hot for both FVCs. The level now follows the
    ratio of two device widths as well as C_R/C1; the two share their 16 um
    length, and the ratio is common to both FVCs, so it moves only the level
-   and not VA - VB.
+   and not VA - VB. The width ratio stands in for the cause, which is in the
+   layout: C_R drawn in the same surroundings as C1 would carry the same
+   wiring share and make the level a ratio of like capacitors again. It is
+   not drawn yet, and the ratio would go back to a quarter with it.
 
 DRC slips
    Metal2 end caps at the device Via1s (104 errors) and Via2s beyond the end of
