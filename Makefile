@@ -5,20 +5,42 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic layout test lock lock-duty loop-gain plots signoff check clean crossings
+.PHONY: all logic layout test lock lock-transistor lock-duty loop-gain plots signoff check clean crossings
 
 all: logic
 
-logic: $(LOGIC)/fll_logic.sp
+LIBERTY := $(STDCELL)/lib/sg13g2_stdcell
+SDF_CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+
+# The transistor netlist, the co-simulated and metered views, and the core's events with their delays
+logic: $(LOGIC)/fll_logic_transistor.sp $(LOGIC)/fll_logic_cosim.sp $(LOGIC)/fll_logic_events.vvp \
+  $(foreach corner,$(SDF_CORNERS),$(LOGIC)/fll_logic_core.$(corner).sdf)
 
 $(LOGIC)/cell_stubs.v: scripts/logic_spice.py
 	mkdir -p $(LOGIC)
 	$(PYTHON) scripts/logic_spice.py stubs --verilog $(STDCELL)/verilog/sg13g2_stdcell.v --out $@
 
-$(LOGIC)/fll_logic.sp: rtl/fll_logic.sv rtl/fvc_sequencer.sv rtl/synth.tcl $(LOGIC)/cell_stubs.v scripts/logic_spice.py
+$(LOGIC)/fll_logic.v: rtl/fll_logic.sv rtl/fll_logic_core.sv rtl/fvc_sequencer.sv rtl/synth.tcl $(LOGIC)/cell_stubs.v
 	yosys -q -c rtl/synth.tcl -l $(LOGIC)/synth.log
+
+$(LOGIC)/fll_logic_transistor.sp: $(LOGIC)/fll_logic.v scripts/logic_spice.py
 	$(PYTHON) scripts/logic_spice.py finish --raw $(LOGIC)/fll_logic.raw.sp --netlist $(LOGIC)/fll_logic.v \
 	  --verilog $(STDCELL)/verilog/sg13g2_stdcell.v --spice $(STDCELL)/spice/sg13g2_stdcell.spice --out $@
+
+$(LOGIC)/fll_logic_cosim.sp: $(LOGIC)/fll_logic_transistor.sp scripts/logic_events.py
+	$(PYTHON) scripts/logic_events.py views --netlist $(LOGIC)/fll_logic.v --spice $< --out $(LOGIC)
+
+$(LOGIC)/fll_logic_events.v: $(LOGIC)/fll_logic.v scripts/logic_events.py
+	$(PYTHON) scripts/logic_events.py top --netlist $< --out $@
+
+# -gspecify, or Icarus drops the cells' delay paths that the SDF fills in
+$(LOGIC)/fll_logic_events.vvp: $(LOGIC)/fll_logic_events.v $(LOGIC)/fll_logic.v
+	iverilog -gspecify -s fll_logic_events -o $@ $(STDCELL)/verilog/sg13g2_udp.v $(STDCELL)/verilog/sg13g2_stdcell.v \
+	  $(LOGIC)/fll_logic.v $< > $(LOGIC)/iverilog.log 2>&1 || { cat $(LOGIC)/iverilog.log; exit 1; }
+
+$(LOGIC)/fll_logic_core.%.sdf: $(LOGIC)/fll_logic.v rtl/sdf.tcl scripts/logic_events.py
+	LIBERTY=$(LIBERTY)_$*.lib SDF=$@.raw sta -no_init -exit rtl/sdf.tcl > $@.log 2>&1 || { cat $@.log; exit 1; }
+	$(PYTHON) scripts/logic_events.py sdf --sdf $@.raw --out $@
 
 # The FVC pair, drawn from the kit's PCells
 layout:
@@ -27,9 +49,14 @@ layout:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The main job: one lock run at the typical corner
+# The main job: one lock run at the typical corner, the logic's core as events
 lock: logic layout
 	signoff sim signoff/fll.toml lock --corner tt
+
+# The lock run with the whole logic as transistors, at the three corners side by side,
+# outside CI. A power-up with RST_N held high needs this view: events have no reset state.
+lock-transistor: logic layout
+	signoff sim signoff/fll.toml lock -D logic=transistor -j 3 --out build/lock_transistor
 
 # The lock deck at tt with REF at the ends of its duty-cycle range, two runs side by side
 lock-duty: logic layout
@@ -44,9 +71,12 @@ plots:
 	PYTHONPATH=. $(PYTHON) scripts/plot_lock.py build/signoff/fll.sim.lock/spec/lock/tt/lock.csv --vdd 1.2 \
 	  --title "lock bench, tt (1.2 V, 27 C), extracted FVC pair, make lock" --out doc/lock_tt.png
 
+# The pair's configuration runs beside the loop's on two cores, its log shown after
 signoff: logic layout
-	signoff run signoff/fll.toml
-	signoff run signoff/fvc_pair.toml
+	signoff run signoff/fvc_pair.toml -j 2 > build/signoff_fvc_pair.log 2>&1 & pair=$$!; \
+	signoff run signoff/fll.toml; loop=$$?; \
+	wait $$pair; drawn=$$?; cat build/signoff_fvc_pair.log; \
+	[ $$loop -eq 0 ] && [ $$drawn -eq 0 ]
 
 check: test signoff
 

@@ -9,7 +9,7 @@
 .include ../circuits/fvc_pair.sp
 .include ../circuits/buffer.sp
 .include ../circuits/error_amp.sp
-.include ../build/logic/fll_logic.sp
+.include ../build/logic/fll_logic_transistor.sp
 
 .param vdd=1.2
 .option method=gear reltol=1e-4

@@ -1,16 +1,5 @@
 * Lock run: grounded control node, RST_N released at 100 ns, REF +2% at 11 us
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include sg13g2_stdcell.spice
-.include ../circuits/fll_ref.sp
-.include ../circuits/fvc_reference.sp
-.include ../circuits/fvc_pair.sp
-.include ../circuits/buffer.sp
-.include ../circuits/error_amp.sp
-.include ../circuits/vco.sp
-.include ../build/logic/fll_logic.sp
 .include ../circuits/fll.sp
 
 .param vdd=1.2
@@ -34,6 +23,9 @@ cclk clk 0 50f
 
 .save v(vdd) v(clk) v(ref) v(xdut.vctrl) v(xdut.vx) v(xdut.va) v(xdut.vb) i(vdd)
 .save @n.xdut.xamp.xmde.nsg13_lv_nmos[ids]
+* The phase lines, checked against the logic's function
+.save v(rst_n) v(xdut.clk_vco)
+.save v(xdut.a_charge1) v(xdut.a_charge2) v(xdut.a_share1) v(xdut.a_share2) v(xdut.a_reset1) v(xdut.a_reset2) v(xdut.b_charge1) v(xdut.b_charge2) v(xdut.b_share1) v(xdut.b_share2) v(xdut.b_reset1) v(xdut.b_reset2) v(xdut.r_share) v(xdut.r_reset)
 
 * The switching nodes of the VCO and the logic hold a few fC, below the default
 * chgtol of 10 fC, so the step control does not see them and strides across
@@ -45,6 +37,9 @@ cclk clk 0 50f
 
 .control
 set num_threads=1
+* XSPICE lowers trtol to 1 once the logic's core runs as events. xtrtol keeps
+* the default of 7, so both views of the logic share one step control.
+set xtrtol=7
 tran 0.5n 16u 0 0.5n
 meas tran idd_avg avg i(vdd) from=10u to=11u
 meas tran vdd_avg avg v(vdd) from=10u to=11u
@@ -58,13 +53,13 @@ meas tran t_vctrl_rise when v(xdut.vctrl)=0.1 rise=1
 * clocked IB_EA, through the amplifier's input diode
 meas tran ib_ea_avg avg @n.xdut.xamp.xmde.nsg13_lv_nmos[ids] from=10u to=11u
 
-let idd_ua = -idd_avg*1e6
+let idd_loop_ua = -idd_avg*1e6
 let istart_ua = -idd_start*1e6
 let t_vctrl_rise_us = t_vctrl_rise*1e6
 let ib_ea_ua = ib_ea_avg*1e6
 let headroom = vdd_avg - vctrl_locked
 let points = length(time)
-echo "idd_ua = $&idd_ua"
+echo "idd_loop_ua = $&idd_loop_ua"
 echo "supply_start_ua = $&istart_ua"
 echo "vx_start_v = $&vx_start"
 echo "vctrl_locked_v = $&vctrl_locked"
@@ -76,6 +71,7 @@ echo "vctrl_headroom_v = $&headroom"
 echo "time_points = $&points"
 rusage tranpoints accept rejected traniter trantime
 wrdata lock.csv v(clk) v(ref)
+wrdata lock_phases.csv v(ref) v(rst_n) v(xdut.clk_vco) v(xdut.a_charge1) v(xdut.a_charge2) v(xdut.a_share1) v(xdut.a_share2) v(xdut.a_reset1) v(xdut.a_reset2) v(xdut.b_charge1) v(xdut.b_charge2) v(xdut.b_share1) v(xdut.b_share2) v(xdut.b_reset1) v(xdut.b_reset2) v(xdut.r_share) v(xdut.r_reset)
 .endc
 
 .end

@@ -480,3 +480,78 @@ Yosys and the kit's Verilog models
    adds VDD and VSS to every instance, merges the zero-volt jumpers that Yosys
    writes for aliased nets, and fails the build if a cell's SPICE pins differ
    from its Verilog order.
+
+Co-simulated logic
+------------------
+
+In the lock run the logic's core (the divider, both sequencers and their
+delay cells) runs as events in Icarus through ngspice's d_cosim, while its
+18 pin cells stay the kit's transistor netlists: the REF, RST_N and CLK_VCO
+input buffers, the CLK output buffer and one driver on each of the 14 phase
+lines. ``make logic`` writes both views from one synthesis, and the
+all-transistor view stays as ``make lock-transistor``.
+
+Where the delays come from
+   The zero-delay Verilog models would let share and reset of one capacitor
+   meet at one instant, so the delays that order them must come from the
+   corner. Keeping the delay cells and the share and reset gates as
+   transistors adds 98 transistors of the core (four delay cells, six NOR2,
+   four A21OI, two NAND3 and an AND2) to the 58 of the pin cells. A 0.8 us
+   window of the lock deck at tt costs 10.4 ms a Newton iteration with the
+   whole logic as transistors (488) and 4.35 ms with the pin cells alone, or
+   about 14 us per logic transistor, so the gates would add about a third to
+   every iteration of a run that already exceeds 20 CPU-minutes (see the run
+   times below). The core therefore runs as events with an SDF from OpenSTA
+   at the nearest Liberty corner (typ at tt, slow at ss, fast at ff, chosen
+   by process), and the phases bench shows the gaps on transistors at every
+   corner. The slow Liberty corner is at 125 C while slow_cold is at -40 C,
+   so the events at slow_cold are later than the transistors would be.
+   Nothing in the loop depends on their absolute size, only on their order.
+
+Icarus and the SDF
+   Icarus ignores specify paths unless compiled with ``-gspecify``, and then
+   reads OpenSTA's SDF only after some changes. It takes the typical value of
+   each triple, which OpenSTA leaves out unless asked with ``-include_typ``.
+   It stops at the empty top cell and the header triples, and it can't read
+   the interconnect entries or the timing checks.
+   ``scripts/logic_events.py`` keeps only the cells' IOPATH delays. Icarus
+   also reads an escaped dot in an instance name (``sequencer_a.delay_first``
+   after flattening) as a level of hierarchy, so the synthesis script renames
+   those instances with underscores. The Icarus top stops the run if the
+   corner's SDF is not in the run folder.
+
+Port and net names that differ only in case
+   The first split named the core's outputs in the top like the phase pins
+   in lower case (a_share1 against A_SHARE1). SPICE folds case, so each
+   buffered line was joined to its own driver's input and the driver
+   fought the core's flip-flop. The metered logic drew 600 uA at tt instead
+   of about 4 uA, and the first all-transistor lock run at tt read 747 uA
+   and a lock time of 0.5 us. The nets are now named core_*, and
+   ``scripts/logic_spice.py`` fails the build on two nets of one
+   subcircuit that differ only in case.
+
+XSPICE lowers trtol
+   With any XSPICE device in the circuit ngspice sets trtol to 1 in place of
+   7. The same 0.8 us window took 7,298 time points (1,768 rejected) that way
+   against 4,477 (958) with ``set xtrtol=7``, which gives both views of the
+   logic the same step control. The lock deck sets it.
+
+Time reversal in the Icarus shim
+   d_cosim can't abandon a time step. When the analog solver rejects a step
+   that Icarus has already run through, the shim prints "time reversal" and
+   waits for the analog time to catch up, so an input that arrives in between
+   reaches Icarus up to 0.13 ns late. A 1.6 us run at fast_hot with every
+   phase line saved showed four such reversals, and every edge of every line
+   was where the logic's function puts it. An edge that went missing would
+   leave a line wrong for a whole phase, so the lock command checks every
+   line in the middle of every half period of its sequencer's clock against
+   the logic's function (``fll/sequence.py``) and prints the count of
+   mismatches as lock.phase_errors, held at zero by its own row. It also
+   prints the number of reversals (lock.event_reversals).
+
+An operating point before the transient
+   A deck with ``op`` ahead of ``tran`` stops the co-simulation ('This VVP
+   simulation has already run and can not be reused'), since one Icarus
+   process serves one analysis. The lock deck runs the transient alone,
+   whose own operating point sees the logic in reset (every core output low,
+   and the seven lines that are high in reset driven by inverters).

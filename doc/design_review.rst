@@ -213,3 +213,75 @@ The status column says what has been built against each finding so far.
      - false fail of model_agreement at slow_cold
      - The model runs the same 16 us case and takes its own 10 to 11 us mean.
      - rule kept in signoff/pending (model); model not built yet
+
+Review of the co-simulated logic
+--------------------------------
+
+A lock run took 43 to 78 CPU-minutes with the logic as transistors, so the
+plan moved the logic's core into Icarus through d_cosim. One reviewer who had
+the specification, the plan and the project read the change, and two scratch
+runs of 3 us (zero-delay gates, ideal bridges, no pin cells) bounded what it
+can gain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 12 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Bridges between the VCO, the logic and the FVCs would be ideal sources
+       and delays facing analog blocks, and the flip-flops' clock-to-output
+       delay one number at every corner.
+     - breaks the rule that nothing ideal stands between the analog blocks
+     - Every pin of fll_logic keeps its kit cell as transistors (three input
+       buffers, the CLK buffer, a driver on each of the 14 phase lines), so
+       each analog block sees a transistor driver and load. The core's delays
+       come from an SDF at the nearest Liberty corner (design notes).
+     - phases bench at every corner (phases_share_to_reset_gap,
+       phases_reset_to_share_gap); all-transistor lock runs at the three
+       corners against the co-simulated ones (design notes)
+   * - C2
+     - The CPU budget was a guess: with only the flip-flops removed a run
+       would still take 31 to 54 min.
+     - blocks the 2-core CI
+     - Measured: 351 and 521 s (tt, slow_cold) for 3 us with the logic as
+       transistors, 126 and 99 s with the whole gate netlist in Icarus. Budget
+       of 20 min a run and 150 CPU-min for CI, faults only on short benches.
+     - lock.cpu_min of every lock run, CI's time (README); lock_cpu_time in
+       signoff/pending while a run exceeds 20 min
+   * - C3
+     - model_agreement read model.f_error_pct, which a model bench without its
+       own transistor lock run can't print.
+     - voids the row, or adds three lock runs
+     - The locked row reads lock.model_error_pct from the lock command, which
+       will run the model beside the transistor lock at the same corner.
+     - the model is not built yet; model_agreement stays in signoff/pending
+   * - C4
+     - d_cosim holds every output at 0 through the operating point, while the
+       logic in reset has seven lines high. At slow_cold the operating point
+       failed, and at tt the loop drifted 51 mV and 1.3 MHz from the
+       transistor run by 3 us.
+     - voids the lock runs
+     - Every output of the core is low in reset: a line that is high in reset
+       leaves the core inverted and its pin driver is an inverter, so the
+       operating point sees the reset state with the core's outputs at 0.
+     - lock runs at the three corners, compared with the all-transistor runs
+   * - C5
+     - The kit's Verilog models have zero delays, so share falls and reset
+       rises at one instant, and B_SHARE1 has a zero-width pulse at each rise
+       of the divided clock.
+     - the events alone would show no non-overlap
+     - The SDF puts the delay cells and gates at their corner's delays, and
+       the phases bench judges the gaps on transistors.
+     - phases bench; lock.phase_errors, which checks every phase line against
+       the logic's function in each half period of the loop run
+   * - C6
+     - The events draw no supply current.
+     - supply_current would read low by the core's share
+     - The lock command runs the phases deck with the core on a supply of its
+       own (fll_logic_metered) at the same corner and adds its current.
+     - lock.idd_ua, printed with lock.idd_loop_ua and lock.idd_events_ua

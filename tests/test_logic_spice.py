@@ -50,3 +50,30 @@ def test_stubs_keep_the_verilog_port_order(tmp_path):
     text = (tmp_path / "stubs.v").read_text()
     assert "module demo_nand2_1 (Y, A, B);" in text
     assert "    output Y;" in text
+
+
+def finish_with_top(tmp_path, instance):
+    """The demo netlist with a top module that places demo once."""
+    raw = tmp_path / "top.raw.sp"
+    raw.write_text((CASES / "demo.raw.sp").read_text() + f".SUBCKT top A B Y\n{instance}\n.ENDS top\n")
+    netlist = tmp_path / "top.v"
+    netlist.write_text((CASES / "demo.v").read_text() + "module top(Y, A, B);\nendmodule\n")
+    return logic_spice.finish(raw, netlist, CASES / "cells.v", CASES / "cells.spice", tmp_path / "out.sp").split("\n")
+
+
+def test_an_instance_of_an_own_module_follows_its_header_order_and_gets_supplies(tmp_path):
+    lines = finish_with_top(tmp_path, "X9 A B Y demo")
+    assert ".SUBCKT top Y A B VDD VSS" in lines
+    assert "X9 Y A B VDD VSS demo" in lines
+
+
+def test_an_own_module_placed_with_too_few_nets_fails(tmp_path):
+    with pytest.raises(ValueError, match="ports of demo"):
+        finish_with_top(tmp_path, "X9 A B demo")
+
+
+def test_nets_that_differ_only_in_case_fail(tmp_path):
+    raw = tmp_path / "case.raw.sp"
+    raw.write_text((CASES / "demo.raw.sp").read_text().replace("X1 OUT n.2 demo_inv_1", "X1 OUT out demo_inv_1"))
+    with pytest.raises(ValueError, match="only in case"):
+        logic_spice.finish(raw, CASES / "demo.v", CASES / "cells.v", CASES / "cells.spice", tmp_path / "out.sp")

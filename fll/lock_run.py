@@ -1,0 +1,183 @@
+"""The lock bench as one command: the loop's lock run, the logic's own current, and the figures.
+
+signoff runs it once a corner from the project's root, with the corner's models in
+$SIGNOFF_HEADER and the blocks in $SIGNOFF_NETLIST. The lock deck runs the whole loop. Where
+the netlist holds the logic's core as events (d_cosim), the events draw no current, so the
+core's current comes from a short transistor run of the logic alone (the phases deck) at the
+same corner and is added to the loop's.
+"""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+from fll import lock, sequence
+
+ROOT = Path.cwd()
+LOCK_DECK = ROOT / "benches" / "lock.sp"
+LOGIC_DECK = ROOT / "benches" / "phases.sp"
+EVENTS = ROOT / "build" / "logic" / "fll_logic_events.vvp"
+SDF = ROOT / "build" / "logic" / "fll_logic_core.{}.sdf"
+
+# The Liberty corner whose delays the core's events take, by process
+SDF_CORNERS = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C", "ff": "fast_1p32V_m40C"}
+
+# Lines of an ngspice log that void its results. The co-simulation ones say that the
+# events fell out of step with the analog solver, which can drop or move a phase edge.
+FAILURES = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!: time reversal)|^error:|[Tt]imestep too small|"
+                      r"simulation\(s\) aborted|SDF ERROR|impossible delay|in the past|"
+                      r"Unable to open|Cannot open|no such vector|failed to load", re.M)
+# Icarus can't step back when the analog solver rejects a step that it has already run
+# through, and d_cosim then finds the analog time behind its own. The run goes on, and
+# the phase lines show whether an edge was lost.
+REVERSAL = re.compile(r"^Error: time reversal \(.*\) in Icarus Shim VPI!$|Message: XSPICE time is behind vtime:$", re.M)
+PHASES = ["ref", "rst_n", "clk_vco", *sequence.LINES]
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+RUSAGE = {"Transient timepoints": "time_points", "Rejected timepoints": "rejected_points",
+          "Transient iterations": "iterations"}
+
+
+class RunError(RuntimeError):
+    """A run that can't give its figures."""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise RunError(f"${name} is not set: run this through signoff")
+    return value
+
+
+def subcircuits(path):
+    return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(path).read_text(errors="replace"))}
+
+
+def compose(deck, header, netlist):
+    """The deck's own lines with its models and blocks taken from signoff's header and netlist.
+    A .include that defines only blocks of the netlist is dropped, any other gets a whole path.
+    The header comes after the deck's own .param lines, so the corner's values win."""
+    given = subcircuits(netlist)
+    lines = deck.read_text().split("\n")[1:]
+    kept = []
+    for line in lines:
+        match = re.match(r"""\s*\.(lib|include|inc)\s+['"]?([^'"\s]+)""", line, re.I)
+        if not match:
+            kept.append(line)
+            continue
+        if match[1].lower() == "lib":
+            continue
+        path = (deck.parent / match[2]).resolve()
+        if not path.exists():
+            continue
+        if not subcircuits(path) <= given or not subcircuits(path):
+            kept.append(f".include {path}")
+    body = [line for line in kept if line.strip().lower() != ".end"]
+    return "\n".join([f"* {deck.stem} through signoff's header and netlist", *body,
+                      f".include {header}", f".include {netlist}", ".end", ""])
+
+
+def simulate(name, text, folder):
+    """Runs one deck with ngspice in the folder; returns its log. Any failure line raises."""
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log.read_text(errors="replace")
+    failed = [line.strip() for line in text.split("\n") if FAILURES.search(line)]
+    if done.returncode or failed:
+        raise RunError(f"{name}: ngspice {'exit ' + str(done.returncode) if done.returncode else 'log'}: "
+                       f"{'; '.join(failed[:3]) or 'no message'}; see {log}")
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return text, cpu
+
+
+def figures(text, names):
+    """The named figures that a deck echoed, each exactly once and a number."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        if name in names:
+            if name in found:
+                raise RunError(f"{name} is printed twice")
+            try:
+                found[name] = float(value)
+            except ValueError:
+                raise RunError(f"{name} = {value} is not a number") from None
+    if missing := [name for name in names if name not in found]:
+        raise RunError(f"the deck printed no {', '.join(missing)}")
+    return found
+
+
+def rusage(text):
+    found = {}
+    for label, name in RUSAGE.items():
+        match = re.search(rf"^{label}\s*=\s*(\d+)\s*$", text, re.M)
+        if not match:
+            raise RunError(f"the lock run's log has no '{label}'")
+        found[name] = int(match[1])
+    return found
+
+
+def prepare_events(folder, process):
+    """Links the core's events and its delays at the corner into the run folder, where the
+    netlist's d_cosim model looks for them."""
+    if process not in SDF_CORNERS:
+        raise RunError(f"no Liberty corner for process {process}")
+    for source, name in ((EVENTS, EVENTS.name), (Path(str(SDF).format(SDF_CORNERS[process])), "fll_logic_core.sdf")):
+        if not source.exists():
+            raise RunError(f"{source} is missing: run make logic")
+        link = folder / name
+        link.unlink(missing_ok=True)
+        link.symlink_to(source)
+
+
+def run():
+    folder, header, netlist = Path(environment("SIGNOFF_DIR")), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    vdd = float(environment("SIGNOFF_VDD"))
+    events = "d_cosim" in Path(netlist).read_text(errors="replace")
+    if events:
+        prepare_events(folder, environment("SIGNOFF_PROCESS"))
+
+    # The loop
+    text, cpu = simulate("lock", compose(LOCK_DECK, header, netlist), folder)
+    shown = figures(text, ["idd_loop_ua", "supply_start_ua", "vx_start_v", "vctrl_locked_v", "va_locked_v", "vb_locked_v",
+                           "t_vctrl_rise_us", "ib_ea_ua", "vctrl_headroom_v"])
+    try:
+        shown |= lock.figures(*lock.read_table(folder / "lock.csv"), vdd)
+    except lock.MeasureError as error:
+        raise RunError(f"lock.csv: {error}") from None
+    try:
+        time, columns = sequence.read_lines(folder / "lock_phases.csv", PHASES)
+        shown["phase_errors"] = sequence.phase_errors(time, columns, vdd, sequence.release_time(time, columns["rst_n"], vdd))
+    except sequence.MeasureError as error:
+        raise RunError(f"lock_phases.csv: {error}") from None
+    shown["event_reversals"] = len(REVERSAL.findall(text))
+    shown |= rusage(text) | {"cpu_min": cpu / 60}
+
+    # The core's current, which its events do not draw
+    if events:
+        logic, _ = simulate("logic_current", compose(LOGIC_DECK, header, netlist), folder)
+        shown["idd_events_ua"] = figures(logic, ["idd_core_ua"])["idd_core_ua"]
+    else:
+        shown["idd_events_ua"] = 0.0
+    shown["idd_ua"] = shown["idd_loop_ua"] + shown["idd_events_ua"]
+    return shown
+
+
+def main():
+    try:
+        found = run()
+    except (RunError, OSError) as error:
+        print(f"lock_run: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

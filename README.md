@@ -13,8 +13,11 @@ sections II and III.
 
 Every analog block is a hand-written SPICE subcircuit on sg13_lv MOS, rppd
 resistors and cap_cmim capacitors. The divider and the FVC phase sequencers are
-SystemVerilog, synthesized onto sg13g2_stdcell and simulated in the loop as the
-kit's transistor netlists.
+SystemVerilog, synthesized onto sg13g2_stdcell. In the loop the kit cells at the
+logic's pins (input buffers, a driver on each phase line, the CLK buffer) run as
+the kit's transistor netlists, and the core between them runs as events in
+Icarus Verilog through ngspice's d_cosim, with the corner's gate delays from an
+SDF. The all-transistor logic stays as `make lock-transistor`.
 
 ```
 REF ──► seq A ──► FVC A ──► buffer A ──► VM1 ─┐(−)
@@ -97,13 +100,17 @@ yet is listed in `signoff/pending`.
 
 ## Setting up and running
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys, a
-Python with KLayout's `klayout` module (`$PYTHON_EXE`, for the layout) and the
-sign-off command `signoff`, which are installed on the design machines and are
-not installed by this project. Python packages come from `requirements.txt`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice (with its
+Icarus bridge for d_cosim), Yosys, Icarus Verilog, OpenSTA (`sta`, for the
+core's SDF), a Python with KLayout's `klayout` module (`$PYTHON_EXE`, for the
+layout) and the sign-off command `signoff`, which are installed on the design
+machines and are not installed by this project. Python packages come from
+`requirements.txt`.
 
     make layout     # draws the FVC pair into build/layout/fvc_pair.gds
+    make logic      # synthesis, the transistor and co-simulated views, the core's events and SDFs
     make lock       # builds logic and layout and runs the lock bench at the typical corner
+    make lock-transistor  # the lock bench at the three corners with the whole logic as transistors
     make check      # pytest, then signoff run on signoff/fll.toml and signoff/fvc_pair.toml
     make lock-duty  # the lock bench at tt with REF at 30% and 70% duty
     make loop-gain  # factors of the integral gain at the corners and crossings
@@ -120,12 +127,12 @@ packages, builds the logic from source, prints `signoff/pending` and runs
 | Folder | Contents |
 |---|---|
 | circuits/ | One leaf cell a file, and the top `fll` |
-| rtl/ | The logic and its synthesis script |
+| rtl/ | The logic, its synthesis script and the SDF script of its core |
 | layout/ | The drawing script of the FVC pair |
 | benches/ | ngspice decks, one for each transistor row of the specification |
-| fll/ | Measurement code for the lock run and the VCO's drift |
+| fll/ | The lock command, and measurement code for the lock run, the phases and the VCO's drift |
 | signoff/ | The sign-off configurations, the locked limits and the open items |
 | crossings/ | The configuration that adds the crossings to the three corners |
-| scripts/ | Logic netlist, lock plot, crossings report and loop-gain table |
+| scripts/ | Logic netlists and events, lock plot, crossings report and loop-gain table |
 | doc/ | Design review, design notes, crossings and plots |
 | tests/ | pytest cases of the measurement code, and the planted faults |
