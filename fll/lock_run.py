@@ -57,8 +57,9 @@ def subcircuits(path):
 
 def compose(deck, header, netlist):
     """The deck's own lines with its models and blocks taken from signoff's header and netlist.
-    A .include that defines only blocks of the netlist is dropped, any other gets a whole path.
-    The header comes after the deck's own .param lines, so the corner's values win."""
+    A .include that defines a block of the netlist is dropped (an extracted block comes flat,
+    without the subcircuits of its schematic), any other gets a whole path. The header comes
+    after the deck's own .param lines, so the corner's values win."""
     given = subcircuits(netlist)
     lines = deck.read_text().split("\n")[1:]
     kept = []
@@ -72,7 +73,7 @@ def compose(deck, header, netlist):
         path = (deck.parent / match[2]).resolve()
         if not path.exists():
             continue
-        if not subcircuits(path) <= given or not subcircuits(path):
+        if not subcircuits(path) & given:
             kept.append(f".include {path}")
     body = [line for line in kept if line.strip().lower() != ".end"]
     return "\n".join([f"* {deck.stem} through signoff's header and netlist", *body,

@@ -6,7 +6,7 @@ from fll import lock_run
 
 
 def deck_and_netlist(tmp_path):
-    (tmp_path / "block.sp").write_text(".subckt block A B\n.ends\n")
+    (tmp_path / "block.sp").write_text(".subckt block_core A\n.ends\n.subckt block A B\nx1 A block_core\n.ends\n")
     (tmp_path / "top.sp").write_text(".subckt top A\nx1 A 0 block\n.ends\n")
     deck = tmp_path / "bench.sp"
     deck.write_text("* title\n.lib models.lib mos_tt\n.include block.sp\n.include top.sp\n.include sg13g2_stdcell.spice\n"
