@@ -56,7 +56,7 @@ lock: logic layout
 # The lock run with the whole logic as transistors, at the three corners side by side,
 # outside CI. A power-up with RST_N held high needs this view: events have no reset state.
 lock-transistor: logic layout
-	signoff sim signoff/fll.toml lock -D logic=transistor -j 3 --out build/lock_transistor
+	signoff sim crossings/lock_transistor.toml lock -D logic=transistor -j 3 --out build/lock_transistor
 
 # The lock deck at tt with REF at the ends of its duty-cycle range, two runs side by side
 lock-duty: logic layout

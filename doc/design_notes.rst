@@ -538,16 +538,20 @@ XSPICE lowers trtol
 
 Time reversal in the Icarus shim
    d_cosim can't abandon a time step. When the analog solver rejects a step
-   that Icarus has already run through, the shim prints "time reversal" and
-   waits for the analog time to catch up, so an input that arrives in between
-   reaches Icarus up to 0.13 ns late. A 1.6 us run at fast_hot with every
-   phase line saved showed four such reversals, and every edge of every line
-   was where the logic's function puts it. An edge that went missing would
-   leave a line wrong for a whole phase, so the lock command checks every
-   line in the middle of every half period of its sequencer's clock against
-   the logic's function (``fll/sequence.py``) and prints the count of
-   mismatches as lock.phase_errors, held at zero by its own row. It also
-   prints the number of reversals (lock.event_reversals).
+   that Icarus has already run through, the shim prints "time reversal",
+   d_cosim reports "XSPICE time is behind vtime", and Icarus waits for the
+   analog time to catch up, so an input that arrives in between reaches it up
+   to 0.13 ns late. The first version of the lock command failed the run on
+   these lines, and all three lock runs failed although their figures were
+   sound. A 1.6 us run at fast_hot with every phase line saved showed four
+   reversals, and every edge of every line was where the logic's function
+   puts it. A lost edge would leave a line wrong for a whole phase, so the
+   lock command now checks every line in the middle of every half period of
+   its sequencer's clock against the logic's function (``fll/sequence.py``)
+   and prints the count of mismatches as lock.phase_errors, held at zero by
+   its own row, beside the number of those messages (lock.event_reversals).
+   The full runs had 128 (tt), 156 (slow_cold) and 64 (fast_hot) of them and
+   no phase error.
 
 An operating point before the transient
    A deck with ``op`` ahead of ``tran`` stops the co-simulation ('This VVP

@@ -1,11 +1,4 @@
-"""The lock bench as one command: the loop's lock run, the logic's own current, and the figures.
-
-signoff runs it once a corner from the project's root, with the corner's models in
-$SIGNOFF_HEADER and the blocks in $SIGNOFF_NETLIST. The lock deck runs the whole loop. Where
-the netlist holds the logic's core as events (d_cosim), the events draw no current, so the
-core's current comes from a short transistor run of the logic alone (the phases deck) at the
-same corner and is added to the loop's.
-"""
+"""The lock bench as one command: the loop's lock run, the logic core's own current, the figures."""
 
 import os
 import re

@@ -1,10 +1,4 @@
-"""Gaps between the FVC phases, from the phases bench's table.
-
-An edge is where a line crosses half the supply that the deck writes beside the
-lines. Each figure is the smallest over the run, and an overlap reads negative.
-The reset-to-share gap is short only for the reference (R_SHARE, R_RESET): A and
-B charge a capacitor for a whole period between its reset and its next share.
-"""
+"""Gaps between the FVC phases, from the phases bench's table."""
 
 import argparse
 import math

@@ -1,11 +1,4 @@
-"""Phase lines of a loop run against the logic's function, sampled in the middle of each phase.
-
-The sequencers and the divider are stepped through the run's own REF and CLK_VCO edges
-after RST_N rises, with no delays, and every phase line is compared with that at the middle
-of each half period of its sequencer's clock, where no delay can reach. A line that missed
-or gained an edge is then wrong for a whole phase and is counted. This is how a lock run
-shows that the logic's events kept in step with the analog solver.
-"""
+"""Phase lines of a loop run against the logic's function, sampled in the middle of each phase."""
 
 import numpy as np
 
@@ -52,8 +45,10 @@ def midpoints(edges):
 
 
 def phase_errors(time, columns, vdd, release):
-    """Samples at which a phase line differs from the logic's function. columns holds ref,
-    clk_vco and every name in LINES; release is the time at which RST_N rises."""
+    """Samples at which a phase line differs from the logic's function, stepped with no delays
+    through the run's own REF and CLK_VCO edges. A line that missed or gained an edge is wrong
+    for a whole phase. columns holds ref, clk_vco and every name in LINES; release is the
+    time at which RST_N rises."""
     if not vdd > 0:
         raise MeasureError(f"supply {vdd!r} is not a voltage")
     if missing := [name for name in ("ref", "clk_vco", *LINES) if name not in columns]:

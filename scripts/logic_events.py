@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""The logic core as events in the loop: its SDF, the Icarus top around it, and the SPICE views.
-
-fll_logic keeps its pin cells as the kit's transistors in every view. In the co-simulated
-view the core behind them runs in Icarus through d_cosim, with bridges at its pins; in the
-metered view it stays transistors on a supply pin of its own, so its current can be read.
-"""
+"""The logic core as events in the loop: its SDF, its Icarus top, and the SPICE views around it."""
 
 import argparse
 import re

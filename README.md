@@ -132,7 +132,7 @@ packages, builds the logic from source, prints `signoff/pending` and runs
 | benches/ | ngspice decks, one for each transistor row of the specification |
 | fll/ | The lock command, and measurement code for the lock run, the phases and the VCO's drift |
 | signoff/ | The sign-off configurations, the locked limits and the open items |
-| crossings/ | The configuration that adds the crossings to the three corners |
+| crossings/ | Configurations of the make targets outside CI: the crossings, the loop gain and the all-transistor lock run |
 | scripts/ | Logic netlists and events, lock plot, crossings report and loop-gain table |
 | doc/ | Design review, design notes, crossings and plots |
 | tests/ | pytest cases of the measurement code, and the planted faults |
