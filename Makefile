@@ -69,7 +69,7 @@ loop-gain: logic layout
 # The datasheet's lock curve, from the last make lock
 plots:
 	PYTHONPATH=. $(PYTHON) scripts/plot_lock.py build/signoff/fll.sim.lock/spec/lock/tt/lock.csv --vdd 1.2 \
-	  --title "lock bench, tt (1.2 V, 27 C), extracted FVC pair, make lock" --out doc/lock_tt.png
+	  --title "lock bench, tt (1.2 V, 27 C), extracted FVC pair, logic core as events, make lock" --out doc/lock_tt.png
 
 # The pair's configuration runs beside the loop's on two cores, its log shown after
 signoff: logic layout

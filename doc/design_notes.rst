@@ -553,6 +553,32 @@ Time reversal in the Icarus shim
    The full runs had 128 (tt), 156 (slow_cold) and 64 (fast_hot) of them and
    no phase error.
 
+Lock run time with the core as events (open)
+   The co-simulated lock runs at the three corners took 31.0 (tt), 31.1
+   (slow_cold) and 29.5 (fast_hot) minutes of ngspice CPU in CI on commit
+   f6efe17, with 150,576, 148,909 and 143,506 time points, of which 40,416,
+   39,204 and 36,994 were rejected, and 502,663, 495,477 and 480,534 Newton
+   iterations. Hand runs of the same decks (signoff sim, nine runs sharing
+   the eight cores) gave the same counts in 2,086, 2,055 and 2,001 s. That is about as many time
+   points as the all-transistor runs took before, so the events cut the cost
+   of an iteration and not the number of iterations: about 4.2 ms, nearly all
+   of it the evaluation of the analog blocks' 218 transistors and the 58 of
+   the pin cells. The scratch runs that bounded the gain had neither the pin
+   cells nor a loaded machine. A run stays above the 20 CPU-minutes of the
+   plan, which is listed in signoff/pending (lock_cpu_time). The whole of CI
+   took 44.8 min wall and 213 CPU-min, against 150. Besides the lock commands
+   (about 100 min with their logic-current runs), the pair's fvc bench, whose
+   logic is still all transistors, took 50 min and the 30 mismatch samples
+   48 min (97 s a sample against 22 s on a quiet machine). Running the fvc
+   bench with the core as events, as the lock bench does, is the next step.
+
+Step limit halved with the core as events
+   The co-simulated fast_hot run with a 0.25 ns limit in place of 0.5 ns
+   (hand copy of the generated deck) locked at 16.006547 MHz against
+   16.006574 MHz, with 0.4431% overshoot against 0.4476% and the same lock
+   time, so the figures move by -0.0002% and -0.005 points. It took 165,120
+   time points (34,067 rejected) and 2,192 s.
+
 An operating point before the transient
    A deck with ``op`` ahead of ``tran`` stops the co-simulation ('This VVP
    simulation has already run and can not be reused'), since one Icarus

@@ -41,18 +41,21 @@ RST_N ─► logic    FVC B ──► buffer B ──► VM2 ──┘          
 
 The FVC pair is drawn (doc/fvc_pair_layout.png), and every loop bench simulates
 its extraction (capacitance only) beside the other blocks' schematics, which
-carry estimated wire loads. The figures below come from `.ci/run` on a clean
-clone of commit 7f3883c with an empty HOME (the circuits and benches of this
-release), and the lock figures are measured from the waveforms by
-`fll/lock.py`.
+carry estimated wire loads. In the lock runs the logic's pin cells are
+transistors and its core runs as events with the corner's SDF delays. The
+figures below come from `.ci/run` on a clean clone of commit f6efe17 with an
+empty HOME, and the lock figures are measured from the waveforms by the lock
+command (`fll/lock_run.py`, with `fll/lock.py`).
 
 | Row (limit) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | locked_frequency (15.76 to 16.24 MHz), extracted pair | 15.992 MHz | 15.995 MHz | 16.007 MHz |
 | lock_time (at most 10 us) | 6.0 us | 7.0 us | 5.5 us |
-| step_overshoot (at most 15%) | 0.94% | 0.34% | 0.43% |
-| supply_current (at most 600 uA, tt) | 169 uA | | |
+| step_overshoot (at most 15%) | 0.90% | 0.32% | 0.45% |
+| supply_current (at most 600 uA, tt): loop + logic core | 168.7 uA (166.0 + 2.7) | | |
 | vctrl_headroom (at least 0.35 V, own row) | 0.69 V | 0.41 V | 0.97 V |
+| lock_phase_errors (none, own row) | 0 | 0 | 0 |
+| phases gaps, share to reset and reset to share (at least 0.3 ns, own rows, transistor logic) | 0.80, 0.75 ns | 1.05, 0.96 ns | 0.71, 0.69 ns |
 | clocked IB_EA, against 3 uA in the DC and AC benches | 3.30 uA | 3.48 uA | 2.88 uA |
 | locked FVC outputs VA, VB | 0.608, 0.609 V | 0.590, 0.591 V | 0.582, 0.582 V |
 | buffer_phase_margin (at least 60 deg) | 81.6 deg | 89.2 deg | 74.4 deg |
@@ -63,38 +66,38 @@ release), and the lock figures are measured from the waveforms by
 The local loops (bias_loops, schematic) have 60.2 to 66.7 deg of phase margin
 in fll_ref's VX/R_Q loop and 72.0 to 93.1 deg in the VCO's floor loop, and the
 sampled reference loop overshoots by 15.1 to 18.6% per period after a current
-step, with no alternation.
+step, with no alternation. The phases bench runs the logic alone as transistors
+with the pair's extraction and the reference as its loads, and its core draws
+2.7 uA at tt, which the lock command adds to the loop's current.
 
-In that run the lock runs took 45 min (tt), 43 min (fast_hot) and 77 min
-(slow_cold) of CPU, with 114,000 to 120,000 accepted and 41,000 to 47,000 rejected time
-points, against the plan's 12 min. The lock deck runs with a charge tolerance
-of 1 fC and a 0.5 ns step limit. On the circuits before this release's
-changes to the FVC level and the amplifier's tail, a copy of the fast_hot run
-with the limit halved moved the locked frequency by 0.0006% and the overshoot
-by 0.0003 points, and at tt with REF at 30% and 70% duty (`make lock-duty`
-settings) the loop locked at 16.072 and 15.922 MHz in 6.0 us. The duty's
-share comes from coupling between the two sampling capacitors in the drawn
-pair (doc/design_notes.rst).
+In that run the lock runs took 31.0 (tt), 31.1 (slow_cold) and 29.5 (fast_hot)
+minutes of ngspice CPU, with 150,576, 148,909 and 143,506 time points, of which
+40,416, 39,204 and 36,994 were rejected, against the plan's 20 min (listed in
+`signoff/pending`). The lock deck runs with a charge tolerance of 1 fC and a
+0.5 ns step limit. A copy of the fast_hot run with the limit halved moved the
+locked frequency by -0.0002% and the overshoot by -0.005 points.
 
-`signoff run signoff/fll.toml` ended SIGNOFF OPEN, with 14 of 20 spec items
+`signoff run signoff/fll.toml` ended SIGNOFF OPEN, with 17 of 23 spec items
 met and every failing item in `signoff/pending`, and the planted circuit fault
 (a PTAT sink in fll_ref ten times too wide) was caught by vco_temp.
 `signoff run signoff/fvc_pair.toml` ended SIGNOFF PASS: no DRC error, an LVS
 match, 20,532 um2, and the fvc bench (extracted) at 0.610 V (tt), 0.591 V
 (slow_cold) and 0.584 V (fast_hot) for both FVCs; the planted layout fault (one
-capacitor unit in the wrong group) is caught by LVS. CI took 91 min wall
-and 205 CPU-min on 8 cores while `make crossings` ran beside it on up to six
-more threads, against the 30 min and 200 CPU-min targets; the run before,
-alone on the machine, took 70 min and 171 CPU-min.
+capacitor unit in the wrong group) is caught by LVS. CI took 44.8 min wall and
+213 CPU-min on 8 cores, against 45 min and 150 CPU-min. Three all-transistor
+lock runs of `make lock-transistor` shared the machine with it, at the lowest
+priority for its first 22 minutes and at normal priority after that. Of the
+CPU time the lock commands took about 100 min, the fvc bench of the pair 50 min
+(its logic is still all transistors) and the 30 mismatch samples 48 min.
 
 The integral gain of the loop (`make loop-gain`, schematic blocks) is
 0.720 per us at tt and spreads 1.17:1 over the three corners and 2.34:1 over
 the crossings, against the plan's 2:1 and 3:1. At the four crossings
-(`make crossings`, on the same commit) the lock deck locked at 15.995 to
-16.055 MHz, with the largest overshoot (8.6%) at slow_cold_bcs and the longest
-lock time (9.0 us) at fast_hot_low_wcs, where the gain is lowest. Every
-crossing run is recorded in doc/crossings.rst. What is not met or not built
-yet is listed in `signoff/pending`.
+(`make crossings` on commit 7f3883c, with the logic as transistors) the lock
+deck locked at 15.995 to 16.055 MHz, with the largest overshoot (8.6%) at
+slow_cold_bcs and the longest lock time (9.0 us) at fast_hot_low_wcs, where the
+gain is lowest. Every crossing run is recorded in doc/crossings.rst. What is not
+met or not built yet is listed in `signoff/pending`.
 
 ![Lock run at tt](doc/lock_tt.png)
 
