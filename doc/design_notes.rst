@@ -559,11 +559,13 @@ Lock run time with the core as events (open)
    f6efe17, with 150,576, 148,909 and 143,506 time points, of which 40,416,
    39,204 and 36,994 were rejected, and 502,663, 495,477 and 480,534 Newton
    iterations. Hand runs of the same decks (signoff sim, nine runs sharing
-   the eight cores) gave the same counts in 2,086, 2,055 and 2,001 s. That is about as many time
-   points as the all-transistor runs took before, so the events cut the cost
-   of an iteration and not the number of iterations: about 4.2 ms, nearly all
-   of it the evaluation of the analog blocks' 218 transistors and the 58 of
-   the pin cells. The scratch runs that bounded the gain had neither the pin
+   the eight cores) gave the same counts in 2,086, 2,055 and 2,001 s. The
+   all-transistor runs of the same commit (next entry) took 177,429 (tt) and
+   166,595 (fast_hot) time points and 77.5 and 74.1 CPU-minutes on a loaded
+   machine, so the events save about 15% of the time points and about 60% of
+   the CPU time. What is left is about 4.2 ms an iteration, nearly all of it
+   the evaluation of the analog blocks' 218 transistors and the 58 of the pin
+   cells. The scratch runs that bounded the gain had neither the pin
    cells nor a loaded machine. A run stays above the 20 CPU-minutes of the
    plan, which is listed in signoff/pending (lock_cpu_time). The whole of CI
    took 44.8 min wall and 213 CPU-min, against 150. Besides the lock commands
@@ -571,6 +573,35 @@ Lock run time with the core as events (open)
    logic is still all transistors, took 50 min and the 30 mismatch samples
    48 min (97 s a sample against 22 s on a quiet machine). Running the fvc
    bench with the core as events, as the lock bench does, is the next step.
+
+All-transistor logic against the core as events
+   ``make lock-transistor`` settings (crossings/lock_transistor.toml with
+   -D logic=transistor, commit f6efe17, three runs side by side beside CI)
+   against the co-simulated runs of CI on the same commit:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Locked frequency (MHz), transistors / events
+        - Lock time (us)
+        - Overshoot (%)
+        - Supply current (uA)
+      * - tt
+        - 15.9921 / 15.9920 (-0.0006%)
+        - 6.0 / 6.0
+        - 0.909 / 0.905
+        - 168.98 / 168.69 (-0.17%)
+      * - fast_hot
+        - 16.0066 / 16.0066 (within the printed digits)
+        - 5.5 / 5.5
+        - 0.454 / 0.448
+        - 236.75 / 236.44 (-0.13%)
+
+   Both are inside the plan's 0.05%, one reference period, one point and
+   2%. The all-transistor lines also pass the phase-line check with no
+   error. The slow_cold run had not finished when these notes were written
+   (85 CPU-minutes), so that corner is not compared here.
 
 Step limit halved with the core as events
    The co-simulated fast_hot run with a 0.25 ns limit in place of 0.5 ns
