@@ -592,6 +592,11 @@ All-transistor logic against the core as events
         - 6.0 / 6.0
         - 0.909 / 0.905
         - 168.98 / 168.69 (-0.17%)
+      * - slow_cold
+        - 15.9954 / 15.9954 (within the printed digits)
+        - 7.0 / 7.0
+        - 0.325 / 0.316
+        - 130.63 / 130.38 (-0.19%)
       * - fast_hot
         - 16.0066 / 16.0066 (within the printed digits)
         - 5.5 / 5.5
@@ -600,8 +605,8 @@ All-transistor logic against the core as events
 
    Both are inside the plan's 0.05%, one reference period, one point and
    2%. The all-transistor lines also pass the phase-line check with no
-   error. The slow_cold run had not finished when these notes were written
-   (85 CPU-minutes), so that corner is not compared here.
+   error. The all-transistor slow_cold run took 175,398 time points and 109.4
+   CPU-minutes.
 
 Step limit halved with the core as events
    The co-simulated fast_hot run with a 0.25 ns limit in place of 0.5 ns

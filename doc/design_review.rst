@@ -242,9 +242,8 @@ can gain.
        each analog block sees a transistor driver and load. The core's delays
        come from an SDF at the nearest Liberty corner (design notes).
      - phases bench at every corner (phases_share_to_reset_gap,
-       phases_reset_to_share_gap); all-transistor lock runs at tt and
-       fast_hot against the co-simulated ones (design notes); slow_cold's is
-       listed in signoff/pending
+       phases_reset_to_share_gap); all-transistor lock runs at the three
+       corners against the co-simulated ones (design notes)
    * - C2
      - The CPU budget was a guess: with only the flip-flops removed a run
        would still take 31 to 54 min.
