@@ -28,6 +28,8 @@ FAILURES = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!: time reversal)|^erro
 # the phase lines show whether an edge was lost.
 REVERSAL = re.compile(r"^Error: time reversal \(.*\) in Icarus Shim VPI!$|Message: XSPICE time is behind vtime:$", re.M)
 PHASES = ["ref", "rst_n", "clk_vco", *sequence.LINES]
+# The kit's cell netlist, which a hand-run deck finds on ngspice's source path
+KIT_CELLS = re.compile(r"(^|/)sg13g2_stdcell\.spice$")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 RUSAGE = {"Transient timepoints": "time_points", "Rejected timepoints": "rejected_points",
           "Transient iterations": "iterations"}
@@ -63,9 +65,11 @@ def compose(deck, header, netlist):
             continue
         if match[1].lower() == "lib":
             continue
+        if KIT_CELLS.search(match[2]):
+            continue
         path = (deck.parent / match[2]).resolve()
         if not path.exists():
-            continue
+            raise RunError(f"{deck}: '{line.strip()}' names no file")
         if not subcircuits(path) & given:
             kept.append(f".include {path}")
     body = [line for line in kept if line.strip().lower() != ".end"]

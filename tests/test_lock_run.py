@@ -90,3 +90,10 @@ def test_events_link_the_corner_delays(tmp_path, monkeypatch):
     assert (folder / "events.vvp").read_text() == "vvp"
     with pytest.raises(lock_run.RunError, match="missing"):
         lock_run.prepare_events(folder, "ff")
+
+
+def test_a_deck_that_includes_a_missing_file_fails(tmp_path):
+    deck, netlist = deck_and_netlist(tmp_path)
+    deck.write_text(deck.read_text().replace(".include top.sp", ".include absent.sp"))
+    with pytest.raises(lock_run.RunError, match="absent.sp"):
+        lock_run.compose(deck, "header.spice", netlist)
