@@ -1,26 +1,26 @@
-* FVC pair at 2 MHz on both inputs, with its reference, logic, buffers and error amplifier
+* FVC pair at 2 MHz on both inputs, with its reference, buffers and error amplifier
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include sg13g2_stdcell.spice
 .include ../circuits/fll_ref.sp
 .include ../circuits/fvc_reference.sp
 .include ../circuits/fvc_pair.sp
 .include ../circuits/buffer.sp
 .include ../circuits/error_amp.sp
-.include ../build/logic/fll_logic_transistor.sp
 
 .param vdd=1.2
 .option method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
 
-* REF at 2 MHz and the VCO clock at 16 MHz, so both FVCs see 2 MHz
-vref ref_src 0 pulse(0 {vdd} 0.5u 200p 200p {250n-200p} 500n)
-rref ref_src ref 50
-vclk clk_src 0 pulse(0 {vdd} 0.3u 200p 200p {31.25n-200p} 62.5n)
-rclk clk_src clk_vco 50
+* Phase lines from sources with the logic's edges, both sequencers at 2 MHz
+* The logic's 450 transistors, clocked at 16 MHz, took most of this bench's time.
+* B's clock leads REF by 12.26 ns, as the divider's output did in a tt run.
+.param per=500n perb=500n duty=0.5
+.param ta=500n
+.param tb={ta-12.26n}
+.include sequencer.inc
 vrst rst_src 0 pwl(0 0 100n 0 100.2n {vdd})
 rrst rst_src rst_n 50
 
@@ -28,11 +28,23 @@ xref vdd 0 vx vref1 vref2 ib_fvc ib_bufa ib_bufb ib_amp ib_vco fll_ref
 xfref vdd 0 vx ib_fvc rst_n r_share r_reset mirror ib_ea fvc_reference
 xfvc vdd 0 mirror rst_n a_charge1 a_charge2 a_share1 a_share2 a_reset1 a_reset2
 + b_charge1 b_charge2 b_share1 b_share2 b_reset1 b_reset2 va vb fvc_pair
-xlogic clk ref clk_vco rst_n a_charge1 a_charge2 a_share1 a_share2 a_reset1 a_reset2
-+ b_charge1 b_charge2 b_share1 b_share2 b_reset1 b_reset2 r_share r_reset vdd 0 fll_logic
-cclk clk 0 50f
 
-* loads as in the loop
+* loads as in the loop, wires included
+cw_rstn rst_n 0 50f
+cw_rsh r_share 0 10f
+cw_rrs r_reset 0 10f
+cw_ach1 a_charge1 0 10f
+cw_ach2 a_charge2 0 10f
+cw_ash1 a_share1 0 10f
+cw_ash2 a_share2 0 10f
+cw_ars1 a_reset1 0 10f
+cw_ars2 a_reset2 0 10f
+cw_bch1 b_charge1 0 10f
+cw_bch2 b_charge2 0 10f
+cw_bsh1 b_share1 0 10f
+cw_bsh2 b_share2 0 10f
+cw_brs1 b_reset1 0 10f
+cw_brs2 b_reset2 0 10f
 * The VCO is left out, so the amplifier's output is held mid-range and the
 * VCO's bias input ends in its own input device.
 xbufa vdd 0 va vm1 ib_bufa buffer

@@ -425,6 +425,15 @@ Offsets lost between analyses
    printed empty. The offsets are now kept as control-language variables with
    ``set`` and read back after the transient.
 
+Phase sources shared with the fvc bench
+   The mismatch bench's phase sources now sit in benches/sequencer.inc with
+   REF's duty as a parameter. Two samples at tt gave the same figures to every
+   printed digit before and after the move (signoff sim, 62 s a sample). The
+   pair's own fvc bench (configuration fvc_pair) takes the same sources in
+   place of the logic as transistors, because the logic's 450 transistors at
+   16 MHz took nearly all of its 17 CPU-minutes a corner in CI. It now takes
+   81 s at tt and gives 0.6097 and 0.6098 V (signoff sim, extracted pair).
+
 FVC pair layout
 ---------------
 

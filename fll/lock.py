@@ -85,7 +85,14 @@ def figures(time, clk, ref, vdd, step_time=STEP_TIME, baseline=BASELINE):
         raise MeasureError(f"REF has {len(ref_edges)} rising edges")
     if len(clk_edges) < 4:
         raise MeasureError(f"CLK has {len(clk_edges)} rising edges: the VCO does not run")
-    periods = period_means(clk_edges, ref_edges)
+    return period_figures(period_means(clk_edges, ref_edges), step_time, baseline)
+
+
+def period_figures(periods, step_time=STEP_TIME, baseline=BASELINE):
+    """The lock figures from [(start, end, mean frequency)] of the reference periods, as the
+    lock bench and the model both give them."""
+    if not periods:
+        raise MeasureError("no reference periods")
     tolerance = 1e-9
     pre = [f for start, stop, f in periods if start >= baseline[0] - tolerance and stop <= baseline[1] + tolerance]
     if len(pre) != 2:

@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -78,20 +77,20 @@ def compose(deck, header, netlist):
 
 
 def simulate(name, text, folder):
-    """Runs one deck with ngspice in the folder; returns its log. Any failure line raises."""
+    """Runs one deck with ngspice in the folder; returns its log and its CPU seconds. Any failure
+    line raises. Runs in other threads may go on beside it: the CPU is this process's own."""
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"
     deck.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
     failed = [line.strip() for line in text.split("\n") if FAILURES.search(line)]
-    if done.returncode or failed:
-        raise RunError(f"{name}: ngspice {'exit ' + str(done.returncode) if done.returncode else 'log'}: "
+    if process.returncode or failed:
+        raise RunError(f"{name}: ngspice {'exit ' + str(process.returncode) if process.returncode else 'log'}: "
                        f"{'; '.join(failed[:3]) or 'no message'}; see {log}")
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return text, cpu
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def figures(text, names):
