@@ -200,7 +200,7 @@ The status column says what has been built against each finding so far.
      - A pre-charged VCTRL contradicts RST_N, which clamps VCTRL to VSS.
      - locked_drift would be an artefact
      - The drift bench runs the unchanged lock deck at three temperatures.
-     - rule kept in signoff/pending (lock_drift); bench not built yet
+     - lock_drift (locked_drift), pytest cases of fll/lock_drift.py
    * - F4
      - The plan's CI adds up to about 216 CPU-min on 8 cores.
      - misses the 30 min target

@@ -30,6 +30,7 @@ PHASES = ["ref", "rst_n", "clk_vco", *sequence.LINES]
 # The kit's cell netlist, which a hand-run deck finds on ngspice's source path
 KIT_CELLS = re.compile(r"(^|/)sg13g2_stdcell\.spice$")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+SIMULATOR = ["ngspice", "-b"]
 RUSAGE = {"Transient timepoints": "time_points", "Rejected timepoints": "rejected_points",
           "Transient iterations": "iterations"}
 
@@ -49,11 +50,12 @@ def subcircuits(path):
     return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(path).read_text(errors="replace"))}
 
 
-def compose(deck, header, netlist):
+def compose(deck, header, netlist, temperature=None):
     """The deck's own lines with its models and blocks taken from signoff's header and netlist.
     A .include that defines a block of the netlist is dropped (an extracted block comes flat,
     without the subcircuits of its schematic), any other gets a whole path. The header comes
-    after the deck's own .param lines, so the corner's values win."""
+    after the deck's own .param lines, so the corner's values win. A temperature goes after
+    the header, whose own .temp it overrides."""
     given = subcircuits(netlist)
     lines = deck.read_text().split("\n")[1:]
     kept = []
@@ -72,25 +74,35 @@ def compose(deck, header, netlist):
         if not subcircuits(path) & given:
             kept.append(f".include {path}")
     body = [line for line in kept if line.strip().lower() != ".end"]
+    temperature = [] if temperature is None else [f".temp {temperature:g}"]
     return "\n".join([f"* {deck.stem} through signoff's header and netlist", *body,
-                      f".include {header}", f".include {netlist}", ".end", ""])
+                      f".include {header}", *temperature, f".include {netlist}", ".end", ""])
+
+
+def start(name, text, folder):
+    """Writes the deck into the folder and starts ngspice on it, its log beside it."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    with open(folder / f"{name}.log", "w") as out:
+        return subprocess.Popen([*SIMULATOR, deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+
+
+def finish(name, process, folder):
+    """Waits for a run from start(); returns its log and its CPU seconds. Any failure line raises."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = code = os.waitstatus_to_exitcode(status)
+    log = folder / f"{name}.log"
+    text = log.read_text(errors="replace")
+    failed = [line.strip() for line in text.split("\n") if FAILURES.search(line)]
+    if code or failed:
+        raise RunError(f"{name}: ngspice {'exit ' + str(code) if code else 'log'}: "
+                       f"{'; '.join(failed[:3]) or 'no message'}; see {log}")
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def simulate(name, text, folder):
-    """Runs one deck with ngspice in the folder; returns its log and its CPU seconds. Any failure
-    line raises. Runs in other threads may go on beside it: the CPU is this process's own."""
-    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as out:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    text = log.read_text(errors="replace")
-    failed = [line.strip() for line in text.split("\n") if FAILURES.search(line)]
-    if process.returncode or failed:
-        raise RunError(f"{name}: ngspice {'exit ' + str(process.returncode) if process.returncode else 'log'}: "
-                       f"{'; '.join(failed[:3]) or 'no message'}; see {log}")
-    return text, usage.ru_utime + usage.ru_stime
+    """Runs one deck with ngspice in the folder; returns its log and CPU seconds."""
+    return finish(name, start(name, text, folder), folder)
 
 
 def figures(text, names):
@@ -132,6 +144,21 @@ def prepare_events(folder, process):
         link.symlink_to(source)
 
 
+def measure(folder, text, vdd):
+    """The lock figures, the phase-line check and the step counts of a lock run in the folder."""
+    try:
+        shown = lock.figures(*lock.read_table(folder / "lock.csv"), vdd)
+    except lock.MeasureError as error:
+        raise RunError(f"lock.csv: {error}") from None
+    try:
+        time, columns = sequence.read_lines(folder / "lock_phases.csv", PHASES)
+        shown["phase_errors"] = sequence.phase_errors(time, columns, vdd, sequence.release_time(time, columns["rst_n"], vdd))
+    except sequence.MeasureError as error:
+        raise RunError(f"lock_phases.csv: {error}") from None
+    shown["event_reversals"] = len(REVERSAL.findall(text))
+    return shown | rusage(text)
+
+
 def run():
     folder, header, netlist = Path(environment("SIGNOFF_DIR")), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     vdd = float(environment("SIGNOFF_VDD"))
@@ -143,17 +170,7 @@ def run():
     text, cpu = simulate("lock", compose(LOCK_DECK, header, netlist), folder)
     shown = figures(text, ["idd_loop_ua", "supply_start_ua", "vx_start_v", "vctrl_locked_v", "va_locked_v", "vb_locked_v",
                            "t_vctrl_rise_us", "ib_ea_ua", "vctrl_headroom_v"])
-    try:
-        shown |= lock.figures(*lock.read_table(folder / "lock.csv"), vdd)
-    except lock.MeasureError as error:
-        raise RunError(f"lock.csv: {error}") from None
-    try:
-        time, columns = sequence.read_lines(folder / "lock_phases.csv", PHASES)
-        shown["phase_errors"] = sequence.phase_errors(time, columns, vdd, sequence.release_time(time, columns["rst_n"], vdd))
-    except sequence.MeasureError as error:
-        raise RunError(f"lock_phases.csv: {error}") from None
-    shown["event_reversals"] = len(REVERSAL.findall(text))
-    shown |= rusage(text) | {"cpu_min": cpu / 60}
+    shown |= measure(folder, text, vdd) | {"cpu_min": cpu / 60}
 
     # The core's current, which its events do not draw
     if events:

@@ -90,6 +90,23 @@ priority for its first 22 minutes and at normal priority after that. Of the
 CPU time the lock commands took about 100 min, the fvc bench of the pair 50 min
 (its logic is still all transistors) and the 30 mismatch samples 48 min.
 
+The stretch row locked_drift has not been through CI yet. It comes from one
+`signoff sim signoff/fll.toml lock_drift --corner tt` on the working tree after
+commit 9b14a49, which ran the unchanged lock deck at three temperatures as three
+ngspice processes side by side, pinned to two cores. The 27 C run gave the
+same locked frequency and the same 150,576 time points as the CI lock run at tt.
+
+| Temperature | Locked frequency | Drift against 27 C | Lock time | Phase errors | ngspice CPU | Time points |
+|---|---|---|---|---|---|---|
+| -40 C | 16.0002 MHz | +0.051% | 5.5 us | 0 | 25.5 min | 151,522 |
+| 27 C | 15.9920 MHz | | 6.0 us | 0 | 25.5 min | 150,576 |
+| 125 C | 15.9733 MHz | -0.117% | 3.5 us | 0 | 23.1 min | 141,028 |
+
+The row reads the drift furthest from zero, -0.117%, against ±1%. The three
+runs took 37.4 min of wall time. The events take the typ Liberty delays (25 C)
+at all three temperatures, because that is the only Liberty corner of the tt
+process.
+
 The integral gain of the loop (`make loop-gain`, schematic blocks) is
 0.720 per us at tt and spreads 1.17:1 over the three corners and 2.34:1 over
 the crossings, against the plan's 2:1 and 3:1. At the four crossings
@@ -133,7 +150,7 @@ packages, builds the logic from source, prints `signoff/pending` and runs
 | rtl/ | The logic, its synthesis script and the SDF script of its core |
 | layout/ | The drawing script of the FVC pair |
 | benches/ | ngspice decks, one for each transistor row of the specification |
-| fll/ | The lock command, and measurement code for the lock run, the phases and the VCO's drift |
+| fll/ | The lock and locked-drift commands, and measurement code for the lock run, the phases and the VCO's drift |
 | signoff/ | The sign-off configurations, the locked limits and the open items |
 | crossings/ | Configurations of the make targets outside CI: the crossings, the loop gain and the all-transistor lock run |
 | scripts/ | Logic netlists and events, lock plot, crossings report and loop-gain table |
