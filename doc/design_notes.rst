@@ -630,3 +630,91 @@ An operating point before the transient
    process serves one analysis. The lock deck runs the transient alone,
    whose own operating point sees the logic in reset (every core output low,
    and the seven lines that are high in reset driven by inverters).
+
+Loop model
+----------
+
+fll/model.py is the loop of the architecture's equations, stepped through the
+lock bench's case (grounded VCTRL, RST_N released at 100 ns, REF from 0.5 us
+and +2% at 11 us). Each FVC samples V = level (f0 T)^n at the end of its
+charge period T and moves its hold node by the update fraction towards it, A
+at every REF edge and B at every eighth VCO cycle. The buffers add their
+offsets, the amplifier's current is its measured curve against the input
+difference (slew boost and offset included) less its output conductance, and
+C_INT with R_Z integrates it within the measured output range. The VCO is its
+measured curve against VCTRL. Between REF edges we take 64 steps. The model's
+per-period means go through the lock bench's own measurement code
+(``lock.period_figures``), so its 10 to 11 us mean, lock time and overshoot are
+taken exactly as the transistors' are.
+
+Every parameter comes from block runs at the same corner, through signoff's
+header and netlist (extracted pair, the other blocks schematic): model_fvc.sp
+(level, pair offset, gain from B at 2 and 2.08 MHz, update fraction, droop,
+clocked IB_EA, and A's hold after every share), model_amp.sp (buffer offsets,
+the amplifier's offset, Gm, C_INT, R_Z, output resistance, range and its curve
+from -300 to +300 mV), model_vco.sp (a VCTRL staircase), model_vco_hold.sp
+(the 16 MHz point at -40, 27 and 125 C) and model_noise.sp. They take 3.5 to
+4 min of CPU a corner, and the lock command runs them beside its lock deck.
+
+Amplifier offset counted twice
+   The first model added the amplifier's measured offset to an input
+   difference that it then looked up on the measured curve, which holds the
+   same offset. At fast_hot, where the offset at the held output is 2.66 mV,
+   the model locked 0.63% below the transistors. The model now takes the curve
+   as it is and keeps the offset for the error budget only (fast_hot model
+   15.979 MHz against 16.007 MHz in the lock run of CI on f6efe17).
+
+Update fraction swamped by the reference's start-up
+   Read from the first shares after reset, the update fraction came out 0.73
+   at tt, 1.04 at slow_cold and 0.33 at fast_hot, because I_C is still
+   settling there (about 35% low at the first share at slow_cold and 70% high
+   at fast_hot). The model takes the fraction from B's settled response to its
+   frequency step (0.72 to 0.74 at the three corners), and I_C's start-up as a
+   scale over time, worked back from A's holds in the same run.
+
+Hold-node droop is coupling
+   The hold node moves by about 15 kV/s between shares on the extracted pair
+   at every corner, and by 0.55 kV/s on the schematic, so it is the charging
+   ramp coupling through the drawn pair's wiring rather than leakage. It is
+   alike in both FVCs, and the budget's leakage line gives its size before
+   the two cancel.
+
+REF duty in the block run
+   The FVC block run with REF at 30% and 70% duty gives a pair offset of
+   -2.64 and +2.46 mV at tt, against -3.3 and +2.9 mV in the earlier hand runs
+   of the fvc bench with the logic as transistors and a different read window.
+   The difference has not been narrowed down.
+
+VCO steps settle slowly
+   After a VCTRL step of 0.12 V at tt the first whole period read 2% off and
+   the second 0.1%. Each step of the staircase therefore dwells 100 ns before
+   its periods count, and falling edges count as well as rising ones. At the
+   knee, where the VCTRL path starts to conduct, the points are good to about
+   2%, elsewhere to 0.1%.
+
+Floating C1 failed the operating point
+   The capacitance instances of model_noise.sp first left C1a of one instance
+   floating. At slow_cold every operating-point method failed and ngspice
+   fell back to a transient, which it reports only in a note. That C1a is now
+   held under reset, and the block runs fail on the note.
+
+Noise estimate
+   ngspice's devices are silent in transient and it has no periodic noise
+   analysis, so the frequency noise is an estimate. The amplifier's
+   input-referred noise, both buffers' output noise and both FVCs' sampled
+   noise (the I_C device's .noise density integrated over a charge period, and
+   kT/C of reset and share, held for a period and so white up to f_REF/2) add
+   at the amplifier's input, and the model's linearised loop takes them to the
+   output frequency, integrated from 1 kHz to 1 MHz. The copy of the reference
+   device that biases I_C in the noise deck puts four times the output
+   device's own noise into I_C, and its share is taken out by name, because
+   noise on MIRROR reaches both FVCs alike and cancels at lock. One rppd
+   resistor (50.9 kohm, ``crossings/rppd_noise.toml`` at tt, outside CI) gave
+   29.040 uV from 1 kHz to 1 MHz against 29.038 uV for sqrt(4kTR bandwidth),
+   so the kit's rppd makes its thermal noise in .noise.
+
+The model's circuit fault
+   tests/faults/c_int_side.patch draws C_INT with half its side, a quarter of
+   its area. The model bench then reads 45.7% overshoot at fast_hot (signoff
+   sim on a patched copy) against the own row's 15%, while the nominal model
+   gives 0.63%.

@@ -69,8 +69,7 @@ The plan was changed for every finding, and no limit was eased.
 Second review
 -------------
 
-A later reading of the plan raised one case that is open here because the model
-is not built yet.
+A later reading of the plan raised one case about the model's agreement row.
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +88,7 @@ is not built yet.
      - false pass of model_agreement
      - The model is compared with the settled 10 to 11 us frequency of the full
        lock run at the same corner.
-     - not built yet; listed in signoff/pending
+     - lock command (lock.model_error_pct, model_agreement) at every corner
 
 Review of the first landing
 ---------------------------
@@ -212,7 +211,7 @@ The status column says what has been built against each finding so far.
        be moving.
      - false fail of model_agreement at slow_cold
      - The model runs the same 16 us case and takes its own 10 to 11 us mean.
-     - rule kept in signoff/pending (model); model not built yet
+     - fll/model.py takes its figures with lock.period_figures; model bench and lock command
 
 Review of the co-simulated logic
 --------------------------------
@@ -258,8 +257,8 @@ can gain.
        own transistor lock run can't print.
      - voids the row, or adds three lock runs
      - The locked row reads lock.model_error_pct from the lock command, which
-       will run the model beside the transistor lock at the same corner.
-     - the model is not built yet; model_agreement stays in signoff/pending
+       runs the model beside the transistor lock at the same corner.
+     - lock command at every corner (model_agreement)
    * - C4
      - d_cosim holds every output at 0 through the operating point, while the
        logic in reset has seven lines high. At slow_cold the operating point

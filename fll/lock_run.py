@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from fll import lock, sequence
@@ -160,32 +161,46 @@ def measure(folder, text, vdd):
 
 
 def run():
+    # The model's block runs take this module's runners, so the model comes in here
+    from fll import model, model_bench
+
     folder, header, netlist = Path(environment("SIGNOFF_DIR")), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-    vdd = float(environment("SIGNOFF_VDD"))
+    vdd, temp = float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP"))
     events = "d_cosim" in Path(netlist).read_text(errors="replace")
     if events:
         prepare_events(folder, environment("SIGNOFF_PROCESS"))
 
-    # The loop
-    text, cpu = simulate("lock", compose(LOCK_DECK, header, netlist), folder)
-    shown = figures(text, ["idd_loop_ua", "supply_start_ua", "vx_start_v", "vctrl_locked_v", "va_locked_v", "vb_locked_v",
-                           "t_vctrl_rise_us", "ib_ea_ua", "vctrl_headroom_v"])
-    shown |= measure(folder, text, vdd) | {"cpu_min": cpu / 60}
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        # The model's block runs beside the loop, in a folder of their own
+        blocks = pool.submit(model_bench.measure, folder / "model", header, netlist, vdd, temp)
 
-    # The core's current, which its events do not draw
-    if events:
-        logic, _ = simulate("logic_current", compose(LOGIC_DECK, header, netlist), folder)
-        shown["idd_events_ua"] = figures(logic, ["idd_core_ua"])["idd_core_ua"]
-    else:
-        shown["idd_events_ua"] = 0.0
-    shown["idd_ua"] = shown["idd_loop_ua"] + shown["idd_events_ua"]
+        # The loop
+        text, cpu = simulate("lock", compose(LOCK_DECK, header, netlist), folder)
+        shown = figures(text, ["idd_loop_ua", "supply_start_ua", "vx_start_v", "vctrl_locked_v", "va_locked_v", "vb_locked_v",
+                               "t_vctrl_rise_us", "ib_ea_ua", "vctrl_headroom_v"])
+        shown |= measure(folder, text, vdd) | {"cpu_min": cpu / 60}
+
+        # The core's current, which its events do not draw
+        if events:
+            logic, _ = simulate("logic_current", compose(LOGIC_DECK, header, netlist), folder)
+            shown["idd_events_ua"] = figures(logic, ["idd_core_ua"])["idd_core_ua"]
+        else:
+            shown["idd_events_ua"] = 0.0
+        shown["idd_ua"] = shown["idd_loop_ua"] + shown["idd_events_ua"]
+        parameters, parts = blocks.result()
+
+    # The model through the same case, against the loop's 10 to 11 us mean
+    predicted = model.figures(parameters)
+    shown |= {f"model_{name}": predicted[name] for name in ("f_locked_mhz", "t_lock_us", "overshoot_pct", "vctrl_locked_v")}
+    shown["model_error_pct"] = 100 * (predicted["f_locked_mhz"] / shown["f_locked_mhz"] - 1)
+    shown["model_cpu_min"] = parts["blocks_cpu_s"] / 60
     return shown
 
 
 def main():
     try:
         found = run()
-    except (RunError, OSError) as error:
+    except (RunError, ValueError, OSError) as error:
         print(f"lock_run: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():

@@ -1,0 +1,4 @@
+.lib /opt/pdk/nokit/models/corners.lib tt
+.option seed=1 method=gear reltol=1e-4
+.temp 27
+.param vdd=1.2
