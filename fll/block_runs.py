@@ -4,9 +4,8 @@ import math
 import re
 from pathlib import Path
 
-import numpy as np
-
 from fll.lock_run import RunError, compose, figures, simulate
+from fll.tables import MeasureError, read_table
 
 ROOT = Path.cwd()
 NAME = re.compile(r"^[a-z_][a-z0-9_]*$")
@@ -27,10 +26,6 @@ CURVE_FILE = "model_amp_curve.txt"
 # Kit model sections that have a mismatch twin, as signoff draws a sample
 MISMATCH_SECTION = re.compile(r"^(\.lib\s+\S*corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+?)(_mismatch)?[ \t]*$", re.I | re.M)
 SEED = re.compile(r"^(\.option\b.*?\bseed\s*=\s*)\d+", re.I | re.M)
-
-
-class MeasureError(ValueError):
-    """Values that can't give a figure."""
 
 
 def check_operating_point(text, name):
@@ -56,53 +51,6 @@ def set_parameters(text, values):
             raise MeasureError(f"the deck sets no default for parameter {name}")
         added.append(f".param {name}={value:.9g}")
     return "\n".join([*lines[:-1], *added, lines[-1], ""])
-
-
-def column_name(text):
-    """v(clk) and CLK both name the column clk."""
-    name = text.strip().lower()
-    if name.startswith("v(") and name.endswith(")"):
-        name = name[2:-1]
-    return name
-
-
-def read_table(path, names, scale):
-    """{name: values} from a table that ngspice's wrdata wrote with wr_vecnames and wr_singlescale.
-    The first column is the scale (time or frequency), which must rise."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"can't read {path}: {error}") from None
-    if not lines:
-        raise MeasureError(f"{path} is empty")
-    header = [column_name(field) for field in lines[0].split()]
-    if not header or header[0] != scale:
-        raise MeasureError(f"{path}: the first line is not a header that starts with {scale}")
-    if len(set(header)) != len(header):
-        raise MeasureError(f"{path}: a column is named twice")
-    if missing := [name for name in names if name not in header]:
-        raise MeasureError(f"{path}: no column {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(header):
-            raise MeasureError(f"{path} line {number}: {len(fields)} fields, expected {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path} line {number}: {line.strip()!r} is not a row of numbers") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path} line {number}: {line.strip()!r} holds a value that is not a number")
-        rows.append(values)
-    if len(rows) < 2:
-        raise MeasureError(f"{path} holds {len(rows)} rows")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: {scale} does not rise")
-    return {name: data[:, header.index(name)] for name in [scale, *names]}
 
 
 def run_deck(deck, name, folder, header, netlist, params):

@@ -1,12 +1,12 @@
 """Gaps between the FVC phases, from the phases bench's table."""
 
 import argparse
-import math
 import sys
 
 import numpy as np
 
-from fll import report
+from fll import report, tables
+from fll.tables import MeasureError, column_name
 
 CAPACITORS = {
     "A1": ("a_share1", "a_reset1"),
@@ -24,55 +24,9 @@ REQUIRED = (SUPPLY, "a_charge1", "b_charge1") + tuple(line for pair in CAPACITOR
 SUPPLY_SPREAD = 0.01
 
 
-class MeasureError(ValueError):
-    """The table can't give the figure."""
-
-
-def column_name(text):
-    """v(a_share1) and A_SHARE1 both name the line a_share1."""
-    name = text.strip().lower()
-    if name.startswith("v(") and name.endswith(")"):
-        name = name[2:-1]
-    return name
-
-
 def read_table(path):
-    """{name: values} from a table with a header line, as wrdata writes it with wr_vecnames and wr_singlescale."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"can't read {path}: {error}") from None
-    if not lines:
-        raise MeasureError(f"{path} is empty")
-    names = [column_name(field) for field in lines[0].split()]
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path}: the first line is not a header that starts with time")
-    if len(set(names)) != len(names):
-        raise MeasureError(f"{path}: a column is named twice in the header")
-    missing = [name for name in REQUIRED if name not in names]
-    if missing:
-        raise MeasureError(f"{path}: no column {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(names):
-            raise MeasureError(f"{path} line {number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path} line {number}: {line.strip()!r} is not a row of numbers") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path} line {number}: {line.strip()!r} holds a value that is not a number")
-        rows.append(values)
-    if len(rows) < 10:
-        raise MeasureError(f"{path} holds {len(rows)} rows, too few for a run")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not rise")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    """{name: values} of the phases bench's table, with every line that the figures need."""
+    return tables.read_table(path, REQUIRED, "time", fewest=10)
 
 
 def crossings(time, signal, level):
