@@ -562,7 +562,7 @@ Time reversal in the Icarus shim
    The full runs had 128 (tt), 156 (slow_cold) and 64 (fast_hot) of them and
    no phase error.
 
-Lock run time with the core as events (open)
+Lock run time with the core as events
    The co-simulated lock runs at the three corners took 31.0 (tt), 31.1
    (slow_cold) and 29.5 (fast_hot) minutes of ngspice CPU in CI on commit
    f6efe17, with 150,576, 148,909 and 143,506 time points, of which 40,416,
@@ -582,6 +582,15 @@ Lock run time with the core as events (open)
    logic is still all transistors, took 50 min and the 30 mismatch samples
    48 min (97 s a sample against 22 s on a quiet machine). Running the fvc
    bench with the core as events, as the lock bench does, is the next step.
+
+   Since then the fvc bench runs on phase sources (its own entry), and the
+   design moved to another machine of the same kind. CI on commit 3163e2e ran
+   the same lock decks through exactly the same time points and Newton
+   iterations in 10.3 (tt), 10.4 (slow_cold) and 9.9 (fast_hot) minutes of
+   ngspice CPU, about 1.2 ms an iteration, and took 20.0 min wall and 106
+   CPU-min in all, with the model and locked-drift commands added. Nothing in
+   the circuit or the solver changed, so the run time met the plan's 20 min
+   through the machine alone, and a slower machine would miss it again.
 
 All-transistor logic against the core as events
    ``make lock-transistor`` settings (crossings/lock_transistor.toml with

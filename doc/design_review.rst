@@ -162,8 +162,10 @@ The status column says what has been built against each finding so far.
      - CI over its 30 min target
      - Profiled against the solver settings (see the design notes). Most
        points are picosecond steps after each CLK edge, and the logic's kit
-       cells are most of the device load. Not met.
-     - listed in signoff/pending (lock_cpu_time)
+       cells are most of the device load. With the logic's core as events a
+       run took 30 min, and 10 min on the present CI machine with the same
+       time points, so it meets 20 min through the machine alone.
+     - lock.cpu_min of every lock run, CI's time (README)
    * - V7
      - 23.3% overshoot at ss, 1.08 V, -40 C with bcs passives; lock at 8.5 us at
        ff, 1.08 V, 125 C with wcs passives. The integral gain follows
@@ -250,8 +252,8 @@ can gain.
      - Measured: 351 and 521 s (tt, slow_cold) for 3 us with the logic as
        transistors, 126 and 99 s with the whole gate netlist in Icarus. Budget
        of 20 min a run and 150 CPU-min for CI, faults only on short benches.
-     - lock.cpu_min of every lock run, CI's time (README); lock_cpu_time in
-       signoff/pending while a run exceeds 20 min
+     - lock.cpu_min of every lock run, CI's time (README): 9.9 to 10.4 min a
+       run and 106 CPU-min for CI on the present machine
    * - C3
      - model_agreement read model.f_error_pct, which a model bench without its
        own transistor lock run can't print.

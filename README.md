@@ -43,9 +43,11 @@ The FVC pair is drawn (doc/fvc_pair_layout.png), and every loop bench simulates
 its extraction (capacitance only) beside the other blocks' schematics, which
 carry estimated wire loads. In the lock runs the logic's pin cells are
 transistors and its core runs as events with the corner's SDF delays. The
-figures below come from `.ci/run` on a clean clone of commit f6efe17 with an
+figures below come from `.ci/run` on a clean clone of commit 3163e2e with an
 empty HOME, and the lock figures are measured from the waveforms by the lock
-command (`fll/lock_run.py`, with `fll/lock.py`).
+command (`fll/lock_run.py`, with `fll/lock.py`). Figures marked model come from
+the loop model (`fll/model.py`) with parameters from block runs made in the same
+command at the same corner.
 
 | Row (limit) | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -53,6 +55,11 @@ command (`fll/lock_run.py`, with `fll/lock.py`).
 | lock_time (at most 10 us) | 6.0 us | 7.0 us | 5.5 us |
 | step_overshoot (at most 15%) | 0.90% | 0.32% | 0.45% |
 | supply_current (at most 600 uA, tt): loop + logic core | 168.7 uA (166.0 + 2.7) | | |
+| model_agreement (within 0.5%): model against transistors, same command | +0.009% | +0.018% | -0.170% |
+| locked frequency, model | 15.993 MHz | 15.998 MHz | 15.979 MHz |
+| model_lock_time (at most 10 us, own row), model | 5.5 us | 5.5 us | 4.5 us |
+| model_step_overshoot (at most 15%, own row), model | 0.21% | 0.75% | 0.63% |
+| frequency_noise (stretch), 1 kHz to 1 MHz, model estimate from .noise | 5.08 kHz rms | 4.08 kHz rms | 5.81 kHz rms |
 | vctrl_headroom (at least 0.35 V, own row) | 0.69 V | 0.41 V | 0.97 V |
 | lock_phase_errors (none, own row) | 0 | 0 | 0 |
 | phases gaps, share to reset and reset to share (at least 0.3 ns, own rows, transistor logic) | 0.80, 0.75 ns | 1.05, 0.96 ns | 0.71, 0.69 ns |
@@ -63,49 +70,69 @@ command (`fll/lock_run.py`, with `fll/lock.py`).
 | mismatch_error (3 sigma within 3%), extracted pair | -1.27 to +1.24% | | |
 | vco_temperature_drift (within 4%, tt, eight temperatures) | +1.41% (at 100 C) | | |
 
+The noise figure is an estimate. ngspice has no periodic noise analysis and its
+devices are silent in transient, so the model bench takes .noise of the FVCs,
+buffers and amplifier at their operating points and carries it through the
+model's loop.
+
+The model bench also prints the error budget of the locked frequency, each
+untrimmed error on its own. At tt (same run) it reads:
+
+| Error | Figure | Source |
+|---|---|---|
+| FVC pair offset (VA - VB at the same frequency) | +0.033% | extracted pair |
+| Amplifier offset | -0.098% | schematic |
+| Buffer offsets | below 0.001% | schematic |
+| Finite gain of the integrator | +0.026% | schematic |
+| Sum of the four above (systematic) | -0.039% | model |
+| Mismatch, 3 sigma of three fixed seeds (pair, buffers, amplifier) | 0.90% | extracted pair |
+| Total, systematic plus 3 sigma | 0.94% | model |
+| Droop of one hold node over half a REF period, common to both FVCs | 0.62% | extracted pair |
+| Free-running drift from -40 to 125 C left through the finite gain | +0.003% | schematic |
+| REF at 30% and 70% duty, beyond the pair offset | +0.41%, -0.44% | extracted pair |
+
+The droop is shared by both FVCs and cancels at lock, and the duty figures hold
+only for a reference away from 50%, so neither is in the total.
+
 The local loops (bias_loops, schematic) have 60.2 to 66.7 deg of phase margin
 in fll_ref's VX/R_Q loop and 72.0 to 93.1 deg in the VCO's floor loop, and the
-sampled reference loop overshoots by 15.1 to 18.6% per period after a current
+sampled reference loop overshoots by 15.2 to 18.6% per period after a current
 step, with no alternation. The phases bench runs the logic alone as transistors
 with the pair's extraction and the reference as its loads, and its core draws
 2.7 uA at tt, which the lock command adds to the loop's current.
 
-In that run the lock runs took 31.0 (tt), 31.1 (slow_cold) and 29.5 (fast_hot)
-minutes of ngspice CPU, with 150,576, 148,909 and 143,506 time points, of which
-40,416, 39,204 and 36,994 were rejected, against the plan's 20 min (listed in
-`signoff/pending`). The lock deck runs with a charge tolerance of 1 fC and a
-0.5 ns step limit. A copy of the fast_hot run with the limit halved moved the
-locked frequency by -0.0002% and the overshoot by -0.005 points.
-
-`signoff run signoff/fll.toml` ended SIGNOFF OPEN, with 17 of 23 spec items
-met and every failing item in `signoff/pending`, and the planted circuit fault
-(a PTAT sink in fll_ref ten times too wide) was caught by vco_temp.
-`signoff run signoff/fvc_pair.toml` ended SIGNOFF PASS: no DRC error, an LVS
-match, 20,532 um2, and the fvc bench (extracted) at 0.610 V (tt), 0.591 V
-(slow_cold) and 0.584 V (fast_hot) for both FVCs; the planted layout fault (one
-capacitor unit in the wrong group) is caught by LVS. CI took 44.8 min wall and
-213 CPU-min on 8 cores, against 45 min and 150 CPU-min. Three all-transistor
-lock runs of `make lock-transistor` shared the machine with it, at the lowest
-priority for its first 22 minutes and at normal priority after that. Of the
-CPU time the lock commands took about 100 min, the fvc bench of the pair 50 min
-(its logic is still all transistors) and the 30 mismatch samples 48 min.
-
-The stretch row locked_drift has not been through CI yet. It comes from one
-`signoff sim signoff/fll.toml lock_drift --corner tt` on the working tree after
-commit 9b14a49, which ran the unchanged lock deck at three temperatures as three
-ngspice processes side by side, pinned to two cores. The 27 C run gave the
-same locked frequency and the same 150,576 time points as the CI lock run at tt.
+The stretch row locked_drift comes from the lock_drift command in the same CI
+run. It runs the unchanged lock deck at three temperatures as three ngspice
+processes side by side.
 
 | Temperature | Locked frequency | Drift against 27 C | Lock time | Phase errors | ngspice CPU | Time points |
 |---|---|---|---|---|---|---|
-| -40 C | 16.0002 MHz | +0.051% | 5.5 us | 0 | 25.5 min | 151,522 |
-| 27 C | 15.9920 MHz | | 6.0 us | 0 | 25.5 min | 150,576 |
-| 125 C | 15.9733 MHz | -0.117% | 3.5 us | 0 | 23.1 min | 141,028 |
+| -40 C | 16.0002 MHz | +0.051% | 5.5 us | 0 | 10.3 min | 151,522 |
+| 27 C | 15.9920 MHz | | 6.0 us | 0 | 10.2 min | 150,576 |
+| 125 C | 15.9733 MHz | -0.117% | 3.5 us | 0 | 9.7 min | 141,028 |
 
-The row reads the drift furthest from zero, -0.117%, against ±1%. The three
-runs took 37.4 min of wall time. The events take the typ Liberty delays (25 C)
-at all three temperatures, because that is the only Liberty corner of the tt
-process.
+The row reads the drift furthest from zero, -0.117%, against ±1%. The events
+take the typ Liberty delays (25 C) at all three temperatures, because that is
+the only Liberty corner of the tt process.
+
+In that run the lock runs took 10.3 (tt), 10.4 (slow_cold) and 9.9 (fast_hot)
+minutes of ngspice CPU, with 150,576, 148,909 and 143,506 time points, of which
+40,416, 39,204 and 36,994 were rejected, against the plan's 20 min. These are
+the same time points as on the earlier design machine, where the same runs took
+31.0, 31.1 and 29.5 min, so the CPU figures depend on the machine. The lock
+deck runs with a charge tolerance of 1 fC and a 0.5 ns step limit. A copy of
+the fast_hot run with the limit halved moved the locked frequency by -0.0002%
+and the overshoot by -0.005 points.
+
+`signoff run signoff/fll.toml` ended SIGNOFF OPEN, with 20 of 25 spec items
+met and every failing item in `signoff/pending`. Both planted circuit faults
+were caught: a PTAT sink in fll_ref ten times too wide, by vco_temp, and an
+integrating capacitor drawn with half its side, by the model's overshoot row.
+`signoff run signoff/fvc_pair.toml` ended SIGNOFF PASS: no DRC error, an LVS
+match, 20,532 um2, and the fvc bench (extracted) at 0.610 V (tt), 0.591 V
+(slow_cold) and 0.584 V (fast_hot) for both FVCs; the planted layout fault (one
+capacitor unit in the wrong group) is caught by LVS. CI took 20.0 min wall and
+106 CPU-min on 8 cores, against 45 min and 150 CPU-min.
 
 The integral gain of the loop (`make loop-gain`, schematic blocks) is
 0.720 per us at tt and spreads 1.17:1 over the three corners and 2.34:1 over
@@ -150,7 +177,7 @@ packages, builds the logic from source, prints `signoff/pending` and runs
 | rtl/ | The logic, its synthesis script and the SDF script of its core |
 | layout/ | The drawing script of the FVC pair |
 | benches/ | ngspice decks, one for each transistor row of the specification |
-| fll/ | The lock and locked-drift commands, and measurement code for the lock run, the phases and the VCO's drift |
+| fll/ | The lock, locked-drift and model commands, the loop model with its block runs and noise estimate, and measurement code for the lock run, the phases and the VCO's drift |
 | signoff/ | The sign-off configurations, the locked limits and the open items |
 | crossings/ | Configurations of the make targets outside CI: the crossings, the loop gain and the all-transistor lock run |
 | scripts/ | Logic netlists and events, lock plot, crossings report and loop-gain table |
