@@ -631,6 +631,75 @@ An operating point before the transient
    whose own operating point sees the logic in reset (every core output low,
    and the seven lines that are high in reset driven by inverters).
 
+Logic bench
+-----------
+
+The logic bench (``python3 -m fll.logic_bench``, the command bench ``logic``)
+runs a self-checking testbench in Icarus on the RTL and on the cell netlist
+from ``make logic``. Its model of the divider and the two sequencers is the
+bench's own code, written from the function as counts of clock rises since
+the last release. Each run drives REF at 2 MHz with 30, 50 or 70% duty, or at
+2.04 MHz (the lock case's +2%), CLK_VCO near 16 MHz and four resets, and
+checks the divide ratio, share and reset of one capacitor never high
+together, exactly one charging capacitor in each FVC, a share only after a
+whole period of charge, and all 15 outputs against the model. The kit's
+Verilog models have zero delays, so the lines are judged as they stand at
+the end of each time step, and the gaps between them are left to the phases
+bench on transistors. A reset test on the netlist counts the outputs that
+are x or z once RST_N has been low, during reset and after the release.
+Under ``signoff sim signoff/fll.toml logic`` the clean logic gives 0 failed
+checks and 0 unknown outputs, and the whole command takes 1.3 s of wall
+time.
+
+Checks shown firing
+   Each check was made to fire on a broken copy of rtl/ (the patches in
+   tests/cases/logic, run by tests/test_logic_bench.py), on the RTL and on
+   the netlist synthesized from the copy with rtl/synth.tcl. The counts are
+   failures summed over the four REF cases and are the same on the RTL and
+   on the netlist.
+
+   ====================  =================================================  =====  ==========================================
+   Check                 Broken copy                                        Count  Other checks that fired
+   ====================  =================================================  =====  ==========================================
+   divide_ratio          divide_by_seven: the divider wraps from 6 to 0     193    early_share 193, model_mismatch 1001
+   share_reset_overlap   reset_in_share_window: reset1 in the share window  176    early_share 176, model_mismatch 176
+   charging_capacitors   charge2_buffer: a buffer drives A_CHARGE2          4      early_share 80, model_mismatch 4
+   early_share           share_after_start: share2 enabled by started       32     model_mismatch 32
+   model_mismatch        reference_from_b: R_SHARE and R_RESET from B       788    none
+   unknown_outputs       toggle_without_reset: toggle flip-flops, no reset  12     bench: divide_ratio 153,
+                                                                                   charging_capacitors 8, model_mismatch 1396
+   ====================  =================================================  =====  ==========================================
+
+   The count of unknown outputs is from the reset test on the netlist (12
+   of the 15 outputs). A failure is counted once each time a check goes from
+   met to failed, so a line that stays wrong counts once.
+
+A flip-flop without reset that the clock defines
+   The first broken copy for the reset test took the reset away from the
+   valid flip-flop. Two REF edges before the reset set it, so no output was
+   ever x and the reset test counted 0. The copy shares while the capacitor
+   is reset when a reset falls in REF high. The bench saw that in three of
+   its four cases but not at 30% duty, where both resets after the first
+   fell in REF low. A fourth reset, early in REF high at every duty, now
+   finds it in every case (valid_without_reset, kept as a miss of the reset
+   test that the bench catches). The toggle flip-flop without reset stays x
+   and is the reset test's case.
+
+The bench reads the loop's netlist
+   signoff voids a command bench with a cell that never reads
+   $SIGNOFF_NETLIST. The bench therefore checks that fll_logic in that
+   netlist was made from the cell netlist that it simulates: the 18 pin
+   cells must match instance for instance and net for net, and the core must
+   be the same subcircuit instance (``-D logic=transistor``) or one d_cosim
+   instance (the default). Both views gave 19 matching instances.
+
+The logic's planted fault
+   tests/faults/divider_bit_one.patch clocks sequencer B from bit 1 of the
+   divider, so FVC B runs on CLK_VCO / 4. On a patched copy of the project
+   rebuilt with ``make -B logic``, ``signoff sim signoff/fll.toml logic``
+   gives logic.failures = 4006 against the row's 0 (2003 each on the RTL and
+   on the netlist, 354 of them divide_ratio), and no unknown output.
+
 Loop model
 ----------
 
