@@ -17,6 +17,8 @@ from fll import report
 STEP_TIME = 11e-6
 BASELINE = (10e-6, 11e-6)
 LOCK_BAND = 0.01
+EDGE_LOW, EDGE_HIGH = 0.1, 0.9
+FEWEST_EDGE_POINTS = 4
 
 
 class MeasureError(ValueError):
@@ -53,6 +55,10 @@ def rising_edges(time, signal, level):
     t0, t1 = time[index], time[index + 1]
     v0, v1 = signal[index], signal[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def falling_edges(time, signal, level):
+    return rising_edges(time, -signal, -level)
 
 
 def mean_frequency(edges, start, stop):
@@ -118,13 +124,82 @@ def period_figures(periods, step_time=STEP_TIME, baseline=BASELINE):
     }
 
 
+def edge_times(time, signal, vdd, window, rising):
+    """[(start, end, points inside)] of each edge of one direction whose 50%
+    crossing falls in the window. Each edge is bounded by the last crossing of its start level
+    before its 50% crossing and the first crossing of its end level after it."""
+    start_level, end_level = (EDGE_LOW * vdd, EDGE_HIGH * vdd) if rising else (EDGE_HIGH * vdd, EDGE_LOW * vdd)
+    cross, other = (rising_edges, falling_edges) if rising else (falling_edges, rising_edges)
+    starts, ends = cross(time, signal, start_level), cross(time, signal, end_level)
+    opposite = other(time, signal, vdd / 2)
+    edges = []
+    for middle in cross(time, signal, vdd / 2):
+        if not window[0] <= middle <= window[1]:
+            continue
+        earliest = opposite[opposite < middle][-1] if np.any(opposite < middle) else time[0]
+        latest = opposite[opposite > middle][0] if np.any(opposite > middle) else time[-1]
+        before = starts[(starts <= middle) & (starts > earliest)]
+        after = ends[(ends >= middle) & (ends < latest)]
+        if not len(before) or not len(after):
+            raise MeasureError(f"the CLK edge at {middle * 1e6:.4f} us does not reach 10 and 90% of the supply")
+        first, last = before[-1], after[0]
+        inside = int(np.count_nonzero((time > first) & (time < last)))
+        edges.append((first, last, inside))
+    return edges
+
+
+def clock_figures(time, clk, vdd, window=BASELINE):
+    """CLK's duty cycle and its 10 to 90% edges over the locked window. Duty is the high time
+    over the period between 50% crossings: the mean over the whole periods in the window, and
+    the lowest and highest. Rise and fall are the slowest edges in the window. Each edge must
+    hold at least FEWEST_EDGE_POINTS time points between its 10 and 90% crossings, since a
+    straight line between two points would read as an edge of their spacing."""
+    if not vdd > 0:
+        raise MeasureError(f"supply {vdd!r} is not a voltage")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(clk))):
+        raise MeasureError("CLK holds values that are not numbers")
+    up = rising_edges(time, clk, vdd / 2)
+    down = falling_edges(time, clk, vdd / 2)
+    up = up[(up >= window[0]) & (up <= window[1])]
+    if len(up) < 2:
+        raise MeasureError(f"CLK has {len(up)} rising edges between {window[0]:g} and {window[1]:g} s")
+    duties = []
+    for start, stop in zip(up[:-1], up[1:]):
+        fall = down[(down > start) & (down < stop)]
+        if len(fall) != 1:
+            raise MeasureError(f"{len(fall)} falling CLK edges between {start * 1e6:.4f} and {stop * 1e6:.4f} us")
+        duties.append((fall[0] - start) / (stop - start))
+
+    rises = edge_times(time, clk, vdd, window, rising=True)
+    falls = edge_times(time, clk, vdd, window, rising=False)
+    if not rises or not falls:
+        raise MeasureError("CLK has no whole edge in the window")
+    fewest = min(inside for _, _, inside in rises + falls)
+    if fewest < FEWEST_EDGE_POINTS:
+        raise MeasureError(f"a CLK edge holds {fewest} time points between 10 and 90%, "
+                           f"at least {FEWEST_EDGE_POINTS} are needed to resolve it")
+    return {
+        "clk_duty_pct": 100 * float(np.mean(duties)),
+        "clk_duty_min_pct": 100 * min(duties),
+        "clk_duty_max_pct": 100 * max(duties),
+        "clk_rise_ns": 1e9 * max(last - first for first, last, _ in rises),
+        "clk_fall_ns": 1e9 * max(last - first for first, last, _ in falls),
+        "clk_edge_points": fewest,
+        "clk_periods": len(duties),
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Lock figures from the lock bench's table")
     parser.add_argument("table")
     parser.add_argument("--vdd", type=float, default=None)
     args = parser.parse_args(argv)
     vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
-    return report.run("lock", lambda: figures(*read_table(args.table), vdd), MeasureError)
+
+    def measure():
+        time, clk, ref = read_table(args.table)
+        return figures(time, clk, ref, vdd) | clock_figures(time, clk, vdd)
+    return report.run("lock", measure, MeasureError)
 
 
 if __name__ == "__main__":

@@ -146,9 +146,11 @@ def prepare_events(folder, process):
 
 
 def measure(folder, text, vdd):
-    """The lock figures, the phase-line check and the step counts of a lock run in the folder."""
+    """The lock figures, CLK's duty and edges, the phase-line check and the step counts of a
+    lock run in the folder."""
     try:
-        shown = lock.figures(*lock.read_table(folder / "lock.csv"), vdd)
+        time, clk, ref = lock.read_table(folder / "lock.csv")
+        shown = lock.figures(time, clk, ref, vdd) | lock.clock_figures(time, clk, vdd)
     except lock.MeasureError as error:
         raise RunError(f"lock.csv: {error}") from None
     try:

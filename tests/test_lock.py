@@ -191,3 +191,115 @@ def test_wrdata_pairs_are_read_and_printed(tmp_path, capsys):
     assert lock.main([str(path), "--vdd", "1.2"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["f_locked_mhz"]) == pytest.approx(16.0, abs=1e-3)
+
+
+# CLK duty and edges
+
+def trapezoid(time, period, duty, rise, fall, first=0.0):
+    """A clock with linear 10 to 90% ramps from first on: rise and fall are its 10 to 90% times,
+    and duty is taken between its 50% crossings. Each may be a list, one value a period, repeated."""
+    count = int(np.ceil((time[-1] - first) / period)) + 1
+    rise, fall, duty = (np.resize(np.asarray(value, dtype=float), count) for value in (rise, fall, duty))
+    level = np.zeros_like(time)
+    for k in range(count):
+        up, down = first + k * period, first + (k + duty[k]) * period
+        full_rise, full_fall = rise[k] / 0.8, fall[k] / 0.8
+        level += np.clip((time - up) / full_rise + 0.5, 0, 1) - np.clip((time - down) / full_fall + 0.5, 0, 1)
+    return VDD * level
+
+
+CLOCK_TIME = np.arange(9.9e-6, 11.1e-6, 2e-12)
+CLOCK_PERIOD = 1 / 16e6
+
+
+def clock_found(duty=0.5, rise=100e-12, fall=100e-12, time=CLOCK_TIME):
+    return lock.clock_figures(time, trapezoid(time, CLOCK_PERIOD, duty, rise, fall, first=time[0] + 3e-9), VDD)
+
+
+def test_clock_duty_and_edges_of_a_known_clock():
+    found = clock_found(duty=0.4, rise=100e-12, fall=200e-12)
+    assert found["clk_duty_pct"] == pytest.approx(40.0, abs=0.01)
+    assert found["clk_duty_min_pct"] == pytest.approx(40.0, abs=0.01)
+    assert found["clk_duty_max_pct"] == pytest.approx(40.0, abs=0.01)
+    assert found["clk_rise_ns"] == pytest.approx(0.100, abs=0.002)
+    assert found["clk_fall_ns"] == pytest.approx(0.200, abs=0.002)
+    assert found["clk_periods"] == 15
+    assert found["clk_edge_points"] >= 49
+
+
+def test_clock_edges_are_not_swapped_or_halved():
+    found = clock_found(rise=250e-12, fall=120e-12)
+    assert found["clk_rise_ns"] == pytest.approx(0.250, abs=0.002)
+    assert found["clk_fall_ns"] == pytest.approx(0.120, abs=0.002)
+
+
+def test_an_inverted_clock_reads_the_other_duty():
+    time = CLOCK_TIME
+    clk = VDD - trapezoid(time, CLOCK_PERIOD, 0.4, 100e-12, 200e-12, first=CLOCK_TIME[0] + 3e-9)
+    found = lock.clock_figures(time, clk, VDD)
+    assert found["clk_duty_pct"] == pytest.approx(60.0, abs=0.01)
+    assert found["clk_rise_ns"] == pytest.approx(0.200, abs=0.002)
+    assert found["clk_fall_ns"] == pytest.approx(0.100, abs=0.002)
+
+
+@pytest.mark.parametrize("order", [(100e-12, 150e-12), (150e-12, 100e-12)])
+def test_the_slowest_edge_is_taken_in_either_order(order):
+    found = clock_found(rise=order, fall=order[::-1])
+    assert found["clk_rise_ns"] == pytest.approx(0.150, abs=0.002)
+    assert found["clk_fall_ns"] == pytest.approx(0.150, abs=0.002)
+
+
+@pytest.mark.parametrize("order", [(0.45, 0.55), (0.55, 0.45)])
+def test_duty_spread_is_the_same_in_either_order(order):
+    found = clock_found(duty=order)
+    assert found["clk_duty_min_pct"] == pytest.approx(45.0, abs=0.01)
+    assert found["clk_duty_max_pct"] == pytest.approx(55.0, abs=0.01)
+    assert found["clk_duty_pct"] == pytest.approx(50.0, abs=0.4)
+
+
+def test_an_edge_that_the_time_points_do_not_resolve_fails():
+    # 0.5 ns steps, the deck's step limit, across a 0.1 ns edge
+    time = np.arange(9.9e-6, 11.1e-6, 0.5e-9)
+    with pytest.raises(lock.MeasureError, match="resolve"):
+        clock_found(time=time)
+
+
+def test_the_window_is_the_locked_one():
+    # 30% duty before 10 us and after 11 us, 50% inside
+    time = CLOCK_TIME
+    starts = time[0] + 3e-9 + np.arange(21) * CLOCK_PERIOD
+    duty = np.where((starts > 10e-6 - CLOCK_PERIOD) & (starts < 11e-6), 0.5, 0.3)
+    clk = trapezoid(time, CLOCK_PERIOD, duty, 100e-12, 100e-12, first=time[0] + 3e-9)
+    found = lock.clock_figures(time, clk, VDD)
+    assert found["clk_duty_min_pct"] == pytest.approx(50.0, abs=0.01)
+
+
+def test_a_clock_that_stops_short_of_ninety_percent_fails():
+    time = CLOCK_TIME
+    clk = 0.85 * trapezoid(time, CLOCK_PERIOD, 0.5, 100e-12, 100e-12, first=CLOCK_TIME[0] + 3e-9)
+    with pytest.raises(lock.MeasureError, match="10 and 90%"):
+        lock.clock_figures(time, clk, VDD)
+
+
+def test_a_clock_without_edges_in_the_window_fails():
+    with pytest.raises(lock.MeasureError, match="rising edges"):
+        lock.clock_figures(CLOCK_TIME, np.zeros_like(CLOCK_TIME), VDD)
+
+
+def test_a_clock_figure_without_a_supply_or_with_a_garbled_value_fails():
+    time = CLOCK_TIME
+    clk = trapezoid(time, CLOCK_PERIOD, 0.5, 100e-12, 100e-12, first=CLOCK_TIME[0] + 3e-9)
+    with pytest.raises(lock.MeasureError, match="supply"):
+        lock.clock_figures(time, clk, float("nan"))
+    clk[len(clk) // 2] = np.nan
+    with pytest.raises(lock.MeasureError, match="not numbers"):
+        lock.clock_figures(time, clk, VDD)
+
+
+def test_one_short_pulse_in_the_window_fails():
+    time = CLOCK_TIME
+    clk = trapezoid(time, CLOCK_PERIOD, 0.5, 100e-12, 100e-12, first=time[0] + 3e-9)
+    short = (time > 10.5e-6) & (time < 10.5e-6 + CLOCK_PERIOD)
+    clk[short] = np.minimum(clk[short], 0.85 * VDD)
+    with pytest.raises(lock.MeasureError, match="10 and 90%"):
+        lock.clock_figures(time, clk, VDD)
