@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic layout test lock lock-transistor lock-duty loop-gain plots signoff check clean crossings
+.PHONY: all logic layout test lock lock-transistor lock-duty loop-gain plots datasheet-plots signoff check clean crossings
 
 all: logic
 
@@ -70,6 +70,13 @@ loop-gain: logic layout
 plots:
 	PYTHONPATH=. $(PYTHON) scripts/plot_lock.py build/signoff/fll.sim.lock/spec/lock/tt/lock.csv --vdd 1.2 \
 	  --title "lock bench, tt (1.2 V, 27 C), extracted FVC pair, logic core as events, make lock" --out doc/lock_tt.png
+
+# The datasheet's curves from the run folders of the last signoff run. DATASHEET_RUN names
+# that run in each title, for example the commit that CI ran.
+DATASHEET_RUNS ?= build/signoff/fll/spec
+DATASHEET_RUN ?= signoff run signoff/fll.toml
+datasheet-plots:
+	PYTHONPATH=. $(PYTHON) scripts/plot_datasheet.py --runs $(DATASHEET_RUNS) --run "$(DATASHEET_RUN)" --out doc
 
 # The pair's configuration runs beside the loop's on two cores, its log shown after
 signoff: logic layout
