@@ -24,13 +24,19 @@ module fll_logic_core (
 );
 
     logic [2:0] count;
+    logic clk_divided;
+    logic rst_n_divider;
     logic a_charge2, a_reset1, a_reset2, b_charge2, b_reset1, b_reset2, r_reset;
     logic unused_share_window;
     logic unused_reset_window;
 
+    // The divider takes its reset through a kit buffer of its own, which keeps
+    // the shared reset net within the kit's fanout limit of 8
+    sg13g2_buf_1 divider_reset_buffer (.X(rst_n_divider), .A(rst_n));
+
     // Divide by 8
-    always_ff @(posedge clk_vco or negedge rst_n) begin
-        if (!rst_n) count <= 3'd0;
+    always_ff @(posedge clk_vco or negedge rst_n_divider) begin
+        if (!rst_n_divider) count <= 3'd0;
         else        count <= count + 3'd1;
     end
 
@@ -42,8 +48,13 @@ module fll_logic_core (
         .share_window(r_share), .reset_window(r_reset)
     );
 
+    // A kit buffer after the divider's last stage. The divided clock is defined
+    // on its output, since one on the flip-flop's own output crashes the clock
+    // tree builder.
+    sg13g2_buf_1 divider_buffer (.X(clk_divided), .A(count[2]));
+
     fvc_sequencer sequencer_b (
-        .clk(count[2]), .rst_n(rst_n),
+        .clk(clk_divided), .rst_n(rst_n),
         .charge1(b_charge1), .charge2(b_charge2),
         .share1(b_share1), .share2(b_share2),
         .reset1(b_reset1), .reset2(b_reset2),
