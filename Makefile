@@ -5,7 +5,8 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic layout test lock lock-transistor lock-duty loop-gain plots signoff check clean crossings
+.PHONY: all logic layout test lock lock-transistor lock-duty loop-gain plots signoff check clean crossings \
+  vco-max flow logic-layout-png
 
 all: logic
 
@@ -61,6 +62,25 @@ lock-transistor: logic layout
 # The lock deck at tt with REF at the ends of its duty-cycle range, two runs side by side
 lock-duty: logic layout
 	signoff sim signoff/fll.toml lock --corner tt --at duty=0.3,0.7 -j 2 --out build/lock_duty
+
+# The logic through the kit's ORFS flow by hand; the flow bench runs the same
+# script in its own run folder
+flow: logic
+	$(PYTHON) -m fll.flow --work build/flow
+
+# Picture of the routed logic for doc/, from a fresh make flow
+logic-layout-png: flow
+	$(PYTHON_EXE) scripts/logic_layout_png.py build/flow/results/ihp-sg13g2/fll_logic/base/6_final.gds \
+	  --out doc/logic_layout.png
+
+# The VCO's fastest clock (VCTRL at VDD) at each corner, one at a time, outside CI.
+# The highest sets CLK_VCO in flow/constraint.sdc.
+VCO_MAX_CORNERS := tt slow_cold fast_hot
+
+vco-max:
+	for corner in $(VCO_MAX_CORNERS); do \
+	  signoff sim crossings/vco_max.toml vco_max --corner $$corner --out build/vco_max/$$corner || exit 1; \
+	done
 
 # Factors of the integral gain at the corners and crossings, outside CI
 loop-gain: logic layout

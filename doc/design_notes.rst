@@ -631,6 +631,183 @@ An operating point before the transient
    whose own operating point sees the logic in reset (every core output low,
    and the seven lines that are high in reset driven by inverters).
 
+Logic flow
+----------
+
+``python3 -m fll.flow`` takes the cell netlist of ``make logic``
+(build/logic/fll_logic.v) through the kit's ORFS flow for ihp-sg13g2, with
+flow/config.mk and flow/constraint.sdc, in the flow bench's run folder or, for
+``make flow``, in build/flow. ORFS skips its own synthesis (SYNTH_NETLIST_FILES)
+and every cell is dont_touch, so the flow places and routes exactly the netlist
+that the loop simulates. The script fails if a synthesized cell is missing from
+the routed netlist or has another master there, and it prints the count of cells
+that the layout adds (added_cells). Before ORFS starts, it also compares the pin
+cells of the view that the loop simulates ($SIGNOFF_NETLIST, or
+build/logic/fll_logic_cosim.sp by hand) with the netlist's, cell by cell and net
+by net. ``make logic-layout-png`` runs the flow and draws doc/logic_layout.png
+from its GDS with klayout.
+
+The bench prints the worst setup and hold slack over both Liberty corners and
+detailed route's final violation count. ORFS's own final report gives only the
+worst over all corners, so a hook (flow/final_reports.tcl) writes each path
+group's slack at each corner after extraction. The script needs both corners
+and both checks in that report, and their worst must equal ORFS's own figure.
+The violation count is the last one in the detailed route log, and its metric
+and the DRC report must agree with it. A supply pin without a net fails the run
+too.
+
+The flow bench under ``signoff sim signoff/fll.toml flow``, routed layout with
+OpenRCX parasitics, 47.8 s wall and 53.8 s CPU on two cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow (1.08 V, 125 C)
+     - fast (1.32 V, -40 C)
+   * - Setup slack (ns)
+     - 28.600 (clk_vco)
+     - 29.087 (clk_vco)
+   * - Hold slack (ns)
+     - 0.317 (clk_divided)
+     - 0.133 (clk_divided)
+
+Detailed route ended with 0 violations and the layout added no cell. Two more
+runs of the same netlist and settings gave the same figures.
+
+Clocks
+   Every register takes the rising edge of its clock, and no path crosses
+   between the reference's domain and the VCO's.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Clock
+        - Defined on
+        - Period
+      * - ref
+        - port REF
+        - 490.196 ns (2.04 MHz, the lock case's +2% step), high for 30%
+      * - clk_vco
+        - port CLK_VCO
+        - 29.412 ns (34 MHz)
+      * - clk_divided
+        - core/divider_buffer/X
+        - CLK_VCO divided by 8
+
+   RST_N is a false path, and every delay carries a 5% derate (early 0.95,
+   late 1.05).
+
+VCO's highest frequency
+   CLK_VCO's constraint is the free-running VCO with VCTRL held at VDD through
+   10 kohm, ten periods from 500 ns (benches/vco_max.sp, schematic fll_ref and
+   vco). ``make vco-max`` runs ``signoff sim crossings/vco_max.toml vco_max
+   --corner C`` at each corner in turn:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Frequency (MHz)
+      * - tt
+        - 26.306
+      * - slow_cold
+        - 19.962
+      * - fast_hot
+        - 33.848
+
+   The SDC takes 34 MHz. A first deck that counted twenty periods found too
+   few edges at slow_cold and failed its measure.
+
+Settings that differ from the stock flow
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - Value
+        - Why
+      * - SYNTH_NETLIST_FILES
+        - build/logic/fll_logic.v
+        - the routed cells are the simulated ones
+      * - SLOW_LIB_FILES, FAST_LIB_FILES
+        - the kit's libs.ref views
+        - the loop's SDF comes from the same Liberty. The platform's copies
+          are an older revision (0.1.3 against 0.1.4) whose tables differ a
+          little
+      * - CORNERS
+        - slow fast
+        - repair and reports see both corners
+      * - POST_SYNTH_TCL, PRE_PDN_TCL, POST_PDN_TCL
+        - dont_touch on every cell, lifted for the grid
+        - no repair may resize or remove a simulated cell
+      * - DONT_BUFFER_PORTS
+        - 1
+        - the pin cells already buffer the ports
+      * - HOLD_SLACK_MARGIN
+        - 0.05 ns
+        - repair can add nothing here, so a hold miss within the margin
+          stops the flow (RSZ-3009 in CTS with a 0.5 ns margin)
+      * - DIE_AREA, CORE_AREA
+        - 140 um square, 100 um core
+        - the power ring needs a core of 100 um
+      * - PRE_CTS_TCL
+        - the tree builder skips every clock's root
+        - see the clock tree entry below
+      * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
+        - 8, 100 um
+        - Liberty's fanout limit of 8, should a tree be built
+      * - MAKE_TRACKS, FASTROUTE_TCL
+        - pitches 0.48 by 0.42 um on Metal1 to Metal5, adjustment 0.3
+        - the platform's tracks miss the cells' grid
+      * - FILL_CELLS
+        - sg13g2_fill_1 sg13g2_fill_2
+        - no decap cells
+      * - NUM_CORES
+        - nproc, at most 2
+        - the machine is shared
+      * - POST_FINAL_REPORT_TCL
+        - slack at each corner, open supply pins
+        - read by fll.flow
+
+Divided clock on a buffer
+   A generated clock on the divider's own flip-flop output crashes the clock
+   tree builder, so the core now has a kit buffer (divider_buffer, buf_1)
+   after the divider's last stage, and sequencer B runs from its output.
+
+Reset net over the fanout limit
+   rst_n_buffered drove all nine flip-flops, one more than Liberty's limit of
+   8. With the cells dont_touch, timing-driven global placement and
+   repair_design stopped with RSZ-3006, since they could not buffer the net.
+   The divider now takes its reset through a buf_1 of its own
+   (divider_reset_buffer), which leaves seven loads. A first try put the
+   buffer inside fvc_sequencer, once for each sequencer. ABC then mapped
+   sequencer B's share gates as two AND4 cells, while A kept its NAND3 and
+   two NOR2, so the two FVCs no longer saw the same gates. With the buffer in
+   the divider both map alike again. Nothing in synthesis holds the two
+   sequencers to one mapping, so a change near either can split them again.
+   The phases bench on the new netlist (``signoff sim signoff/fll.toml phases``)
+   gave share-to-reset and reset-to-share gaps of 0.79 and 0.75 ns (tt), 1.04
+   and 0.96 ns (slow_cold) and 0.71 and 0.69 ns (fast_hot).
+
+Supplies left open under dont_touch
+   global_connect passes over dont_touch cells with a warning (ODB-0383), and
+   the flow connects the supplies only in its grid step, after the cells are
+   marked. PRE_PDN_TCL lifts dont_touch for that step and POST_PDN_TCL sets it
+   again. The final hook counts
+   supply pins without a net. A run without PRE_PDN_TCL finished in ORFS with
+   114 of 4,872 supply pins open, and the script failed on it.
+
+No clock tree
+   The clocks also drive the share and reset gates, and the tree builder
+   follows them through those gates. It tried to split the reference's net
+   into a register tree and a tree for the gates, and to buffer the gates'
+   outputs, which stopped on the dont_touch cells (ODB-0370). A tree would
+   also delay the flip-flops against the gates, which is not the timing that
+   the loop simulates. Each clock net keeps the RTL's own kit buffer, with at
+   most seven loads, and the tree builder skips the three roots
+   (set_cts_config -skip_nets). The timing is then that of the nets as
+   routed, with propagated clocks.
+
 Loop model
 ----------
 

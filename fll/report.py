@@ -1,6 +1,18 @@
 """Figures of a measurement, printed as signoff reads them."""
 
+import math
 import sys
+
+
+def number(text, what, error):
+    """The finite number in text, or raises error naming what it should have been."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"{what} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise error(f"{what} is {text}")
+    return value
 
 
 def run(tool, compute, error_types):

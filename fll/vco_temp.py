@@ -7,7 +7,6 @@ largest dip of the ramp below VREF1.
 """
 
 import argparse
-import math
 import re
 import sys
 
@@ -25,13 +24,7 @@ class MeasureError(ValueError):
 
 
 def number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"{what} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{what} is {text}")
-    return value
+    return report.number(text, what, MeasureError)
 
 
 def read_log(lines):
