@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 export TMPDIR ?= /tmp
 
 .PHONY: all logic layout test lock lock-transistor lock-duty loop-gain plots signoff check clean crossings \
-  vco-max flow logic-layout-png datasheet-plots
+  vco-max flow logic-layout-png datasheet-plots fvc-curve
 
 all: logic
 
@@ -58,6 +58,12 @@ lock: logic layout
 # outside CI. A power-up with RST_N held high needs this view: events have no reset state.
 lock-transistor: logic layout
 	signoff sim crossings/lock_transistor.toml lock -D logic=transistor -j 3 --out build/lock_transistor
+
+# FVC B's output across its input frequency at the three corners, for the datasheet;
+# I_C stays set by REF at 2 MHz, as at lock
+FVC_PERIODS := 400n,440n,480n,500n,520n,560n
+fvc-curve: layout
+	signoff sim signoff/fvc_pair.toml fvc --corner tt,slow_cold,fast_hot --at perb=$(FVC_PERIODS) -j 3 --out build/fvc_curve
 
 # The lock deck at tt with REF at the ends of its duty-cycle range, two runs side by side
 lock-duty: logic layout

@@ -208,20 +208,55 @@ def fvc_line(points, frequency):
     return points["level"] + coefficient * (1 / frequency - 1 / points["f_ref"])
 
 
-def plot_fvc(runs, run, out):
-    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+SWEEP_RUN = re.compile(r"^(tt|slow_cold|fast_hot)_perb_([0-9.]+)([pnu]?)$")
+SCALE = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}
+
+
+def fvc_sweep(folder):
+    """{corner: [(frequency, VB)]} from the fvc bench's runs across FVC B's period (make fvc-curve)."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise PlotError(f"{folder} is missing: run make fvc-curve first")
+    found = {}
+    for run in sorted(folder.iterdir()):
+        match = SWEEP_RUN.match(run.name)
+        if not match:
+            raise PlotError(f"{run} is not a run of the period sweep")
+        try:
+            text = (run / "run.log").read_text(errors="replace")
+        except OSError as error:
+            raise PlotError(f"{run}: {error}") from None
+        values = re.findall(r"^vb_mean\s*=\s*(\S+)", text, re.M)
+        if len(values) != 1:
+            raise PlotError(f"{run}/run.log holds {len(values)} lines vb_mean, not one")
+        try:
+            vb = float(values[0])
+        except ValueError:
+            raise PlotError(f"{run}/run.log: vb_mean = {values[0]} is not a number") from None
+        period = float(match[2]) * SCALE[match[3]]
+        found.setdefault(match[1], []).append((1 / period, vb))
+    for corner in CORNERS:
+        if len(found.get(corner, [])) < 3:
+            raise PlotError(f"{folder}: {len(found.get(corner, []))} runs at {corner}, and a curve needs three")
+    return {corner: sorted(points) for corner, points in found.items()}
+
+
+def plot_fvc(runs, run, out, sweep, sweep_run):
+    figure, axis = plt.subplots(figsize=(5.8, 3.4), dpi=100)
     labels = []
-    frequency = np.linspace(1.9e6, 2.15e6, 60)
+    curves = fvc_sweep(sweep)
     for corner in CORNERS:
         folder = run_folder(runs, "model", corner)
         labels.append(netlist(folder, ["fvc_pair", "fvc_reference", "fll_ref", "buffer", "error_amp"]))
         points = fvc_points(folder)
+        measured = np.array(curves[corner])
+        frequency = np.linspace(measured[0, 0], measured[-1, 0], 60)
         axis.plot(frequency / 1e6, fvc_line(points, frequency), color=COLOURS[corner], linewidth=1,
-                  label=f"{corner}: {points['gain'] * 1e6 * 1e3:.0f} mV/MHz")
-        axis.plot([points["f_ref"] / 1e6, points["f_step"] / 1e6], [points["level"], points["step"]], "o",
-                  color=COLOURS[corner], markersize=4)
+                  label=f"{corner}: {points['gain'] * 1e6 * 1e3:.0f} mV/MHz at 2 MHz")
+        axis.plot(measured[:, 0] / 1e6, measured[:, 1], "o", color=COLOURS[corner], markersize=4)
     dress(axis, "FVC B input frequency (MHz)", "FVC B output VB (V)")
-    title(axis, "FVC output, model bench's FVC block run (dots), a/f + b fit (lines)", run, one_netlist(labels))
+    title(axis, "FVC B output, I_C from REF at 2 MHz: fvc bench (dots), model's a/f + b (lines)",
+          f"{sweep_run} and {run}", one_netlist(labels))
     finish(figure, out / "fvc_transfer.png")
 
 
@@ -234,6 +269,8 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="names the run in each title")
     parser.add_argument("--limits", default="signoff/fll.limits.toml")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--fvc-sweep", default="build/fvc_curve/spec/fvc", help="the fvc bench's runs of make fvc-curve")
+    parser.add_argument("--fvc-run", default="make fvc-curve", help="names the sweep in the FVC plot's title")
     parser.add_argument("plots", nargs="*", help=f"any of {', '.join(PLOTS)}; all by default")
     args = parser.parse_args(argv)
     if unknown := [name for name in args.plots if name not in PLOTS]:
@@ -249,7 +286,7 @@ def main(argv=None):
             elif name == "vco_temp":
                 plot_vco_temp(args.runs, args.run, corner_conditions(args.limits), out)
             else:
-                plot_fvc(args.runs, args.run, out)
+                plot_fvc(args.runs, args.run, out, args.fvc_sweep, args.fvc_run)
         except PlotError as error:
             failed.append(f"{name}: {error}")
     for line in failed:

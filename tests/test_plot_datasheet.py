@@ -62,16 +62,57 @@ def test_a_limits_file_without_corners_fails(tmp_path):
         plot_datasheet.corner_conditions(tmp_path / "limits.toml")
 
 
+def sweep_runs(folder, periods=("400n", "500n", "625n")):
+    # VB = 1.2 V / (f in MHz), so 0.48, 0.6 and 0.75 V
+    for corner in plot_datasheet.CORNERS:
+        for period in periods:
+            run = folder / f"{corner}_perb_{period}"
+            run.mkdir(parents=True)
+            frequency = 1 / (float(period[:-1]) * 1e-9)
+            (run / "run.log").write_text(f"va_mean = 6.0e-01\nvb_mean             =  {1.2e6 / frequency:.6e} from=  5.5e-06\n")
+    return folder
+
+
+def test_the_sweep_gives_each_corner_its_curve(tmp_path):
+    curves = plot_datasheet.fvc_sweep(sweep_runs(tmp_path / "fvc"))
+    assert set(curves) == set(plot_datasheet.CORNERS)
+    assert curves["tt"] == [pytest.approx((1.6e6, 0.75)), pytest.approx((2e6, 0.6)), pytest.approx((2.5e6, 0.48))]
+
+
+def test_a_sweep_run_with_two_outputs_or_garbled_fails(tmp_path):
+    folder = sweep_runs(tmp_path / "fvc")
+    log = folder / "tt_perb_500n" / "run.log"
+    log.write_text(log.read_text() + "vb_mean = 0.6\n")
+    with pytest.raises(plot_datasheet.PlotError, match="2 lines vb_mean"):
+        plot_datasheet.fvc_sweep(folder)
+    log.write_text("vb_mean = 0.6V\n")
+    with pytest.raises(plot_datasheet.PlotError, match="not a number"):
+        plot_datasheet.fvc_sweep(folder)
+
+
+def test_a_sweep_short_of_a_corner_fails(tmp_path):
+    folder = sweep_runs(tmp_path / "fvc")
+    shutil.rmtree(folder / "slow_cold_perb_625n")
+    with pytest.raises(plot_datasheet.PlotError, match="2 runs at slow_cold"):
+        plot_datasheet.fvc_sweep(folder)
+    with pytest.raises(plot_datasheet.PlotError, match="make fvc-curve"):
+        plot_datasheet.fvc_sweep(tmp_path / "none")
+
+
 def test_the_fvc_plot_is_written_from_the_run_folders(tmp_path):
     runs = model_runs(tmp_path / "spec")
-    assert plot_datasheet.main(["--runs", str(runs), "--run", "test run", "--out", str(tmp_path), "fvc"]) == 0
+    sweep = sweep_runs(tmp_path / "fvc")
+    assert plot_datasheet.main(["--runs", str(runs), "--run", "test run", "--out", str(tmp_path),
+                                "--fvc-sweep", str(sweep), "fvc"]) == 0
     assert (tmp_path / "fvc_transfer.png").stat().st_size > 1000
 
 
 def test_a_missing_corner_fails_its_plot(tmp_path, capsys):
     runs = model_runs(tmp_path / "spec")
     shutil.rmtree(runs / "model" / "fast_hot")
-    assert plot_datasheet.main(["--runs", str(runs), "--run", "test run", "--out", str(tmp_path), "fvc"]) == 1
+    sweep = sweep_runs(tmp_path / "fvc")
+    assert plot_datasheet.main(["--runs", str(runs), "--run", "test run", "--out", str(tmp_path),
+                                "--fvc-sweep", str(sweep), "fvc"]) == 1
     assert "fast_hot" in capsys.readouterr().err
     assert not (tmp_path / "fvc_transfer.png").exists()
 
