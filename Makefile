@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic layout test lock lock-transistor lock-duty loop-gain plots signoff check clean crossings \
+.PHONY: all logic layout test lock lock-transistor lock-duty loop-gain signoff check clean crossings \
   vco-max flow logic-layout-png datasheet-plots fvc-curve
 
 all: logic
@@ -91,11 +91,6 @@ vco-max:
 # Factors of the integral gain at the corners and crossings, outside CI
 loop-gain: logic layout
 	$(PYTHON) scripts/loop_gain.py --out build/loop_gain -j 2
-
-# The datasheet's lock curve, from the last make lock
-plots:
-	PYTHONPATH=. $(PYTHON) scripts/plot_lock.py build/signoff/fll.sim.lock/spec/lock/tt/lock.csv --vdd 1.2 \
-	  --title "lock bench, tt (1.2 V, 27 C), extracted FVC pair, logic core as events, make lock" --out doc/lock_tt.png
 
 # The datasheet's curves from the run folders of the last signoff run. DATASHEET_RUN names
 # that run in each title, for example the commit that CI ran.

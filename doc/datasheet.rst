@@ -146,21 +146,20 @@ logic's core runs as events with the corner's gate delays.
    * - Run
      - What was run
    * - CI
-     - ``.ci/run`` on commit 3163e2e, which runs ``signoff run`` on both configurations
+     - ``.ci/run`` on a clean clone of commit d180aca, which runs ``signoff run`` on both configurations
    * - CLK
-     - ``python3 -m fll.lock`` on the lock table (lock.csv) of the CI run at each corner, with the
-       measurement that the lock command now prints. ``signoff sim signoff/fll.toml lock --corner tt``
-       gave the same figures at tt.
+     - The lock command's own CLK figures in the CI run, measured on the lock table (lock.csv)
    * - crossings
-     - ``make crossings`` on commit 7f3883c, whose circuits are those of the CI run, with the
-       logic as transistors (Crossings page)
+     - ``make crossings`` on commit 7f3883c, whose analog circuits are those of the CI run, with
+       the logic as transistors (Crossings page)
    * - lock-duty
-     - ``make lock-duty`` settings at tt on the circuits before the FVC level and the
-       amplifier's tail changed (Design notes, Lock bench)
+     - ``make lock-duty`` on commit 425e518, whose circuits and logic are those of the CI run
+   * - fvc-curve
+     - ``make fvc-curve`` on commit d180aca: the fvc bench with FVC B's period swept at the
+       three corners
 
-The CI run ended SIGNOFF OPEN. Every transistor and model row was met, and
-the five open rows are the logic's own bench, its reset test and its
-OpenROAD flow, which are not built yet.
+Both configurations ended SIGNOFF PASS in the CI run, with every row met and
+every planted fault caught.
 
 Electrical characteristics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -183,7 +182,7 @@ at the typical corner only.
    * - Locked frequency, mean from 10 to 11 us (MHz)
      - 15.992
      - 15.992
-     - 16.007
+     - 16.006
      - 15.76 to 16.24
      - 15.995 to 16.055
      - CI, extracted pair
@@ -196,15 +195,15 @@ at the typical corner only.
      - CI, extracted pair
    * - Overshoot after a +2% REF step (%)
      - 0.32
-     - 0.90
-     - 0.90
+     - 0.91
+     - 0.91
      - 15
      - 0.34 to 8.64
      - CI, extracted pair
    * - Supply current while locked (uA)
      - 130.4
      - 168.7
-     - 236.4
+     - 236.5
      - 600, tt
      - 130.2 to 217.0
      - CI, extracted pair
@@ -252,14 +251,14 @@ at the typical corner only.
      - CI, schematic
    * - Locked drift against 27 C, worst of -40 and 125 C (%)
      -
-     - -0.117 at 125 C
+     - -0.118 at 125 C
      -
      - +-1, tt, stretch
      - not run
      - CI, extracted pair
    * - Model against transistors, locked frequency (%)
      - -0.170
-     - +0.009
+     - +0.008
      - +0.018
      - +-0.5
      - not run
@@ -272,7 +271,7 @@ at the typical corner only.
      - not run
      - CI, model
 
-The supply current includes 2.3 to 4.5 uA for the logic's core, which the
+The supply current includes 2.3 to 4.6 uA for the logic's core, which the
 events do not draw, taken from the phases bench on transistors. At the
 crossings the lock deck ran with the whole logic as transistors, so its
 current is that of the whole IP as well. The crossings' mismatch bench ran
@@ -323,6 +322,25 @@ With every second point dropped, the rise reads 3.5 to 4.5% longer and the
 fall 1.2 to 1.7% longer, and the duty moves by less than 0.001 points, so the
 edges above may read a few percent long and the duty is exact to the digits
 given.
+
+Logic
+~~~~~
+
+The logic's function is checked in Icarus by a self-checking testbench with
+its own model of the divider and the two sequencers, on the RTL and on the
+cell netlist, with REF at 30, 50 and 70% duty and at 2.04 MHz and four
+resets. It found no failed check, and the reset test of the netlist found no
+output left unknown after RST_N (CI). The kit's Verilog models have no
+delays, so the gaps between share and reset come from the phases bench on
+transistors: at least 0.69 ns at every corner (CI, schematic logic with the
+extracted pair as load).
+
+The kit's ORFS flow places and routes the same cell netlist, with CLK_VCO
+constrained at 34 MHz, the VCO's highest frequency with VCTRL at VDD over the
+three corners (33.85 MHz at fast_hot, run ``make vco-max``), and REF at
+2.04 MHz with 30% duty. With a 5% derate the worst setup slack is 28.60 ns
+(slow corner) and the worst hold slack 0.133 ns (fast corner, divided clock),
+and detailed routing ends with no violation (CI).
 
 Error budget
 ~~~~~~~~~~~~
@@ -390,17 +408,15 @@ REF duty cycle
 Each FVC charges from one rising edge of its clock to the next, so REF's duty
 cycle should not matter. The drawn pair, however, couples C1b's charging ramp
 into the node that C1a shares with the hold capacitor while REF is high
-(Design notes, Lock bench). The model bench's FVC block run at 30 and 70% duty
-puts the error at +0.406 and -0.440% at tt (CI, model with the extracted
-pair). The lock deck itself, on the circuits before the FVC level and the
-amplifier's tail changed, locked at 16.072 MHz with REF at 30% and 15.922 MHz
-at 70% against 15.994 MHz at 50%, which is +0.49 and -0.45%, with a lock time
-of 6.0 us and 0.57 and 1.48% of overshoot (run lock-duty, extracted pair).
-Both cases sit inside the 1.5% of the locked-frequency row.
-
-**Placeholder:** the lock deck at 30 and 70% REF duty on the current circuits
-(``make lock-duty``) has not been run, so its figures are still those of the
-earlier circuits.
+(Design notes, Lock bench). The lock deck at tt with REF at 30% and 70% duty
+(run lock-duty, extracted pair) locked at 16.070 and 15.920 MHz, +0.48% and
+-0.45% from the 50% run, with a lock time of 6.0 us, 0.44% and 1.06% of
+overshoot and no phase error. The model bench's FVC block runs at the same
+duties put the error at +0.41% and -0.44% (CI, model with the extracted pair).
+Both cases sit inside the 1.5% of the locked-frequency row. The model in the
+lock command takes its FVC figures at 50% duty, so it reads -0.47% and +0.46%
+from the transistors in those two runs, inside the 0.5% of model_agreement,
+which binds at 50% duty only.
 
 Curves
 ~~~~~~
@@ -428,11 +444,17 @@ and each title names it.
 
 .. figure:: fvc_transfer.png
 
-   FVC B's settled output at 2 MHz and after a 4% frequency step, from the
-   model bench's FVC block run, with the model's V = a/f + b through the two
-   points (CI, extracted pair). Only the two points are simulated.
+   FVC B's settled output against its input frequency, with I_C set by REF at
+   2 MHz as at lock (run fvc-curve, dots, extracted pair), and the model's
+   V = a/f + b from the model bench's two-point FVC block run (CI, lines). The
+   two agree within 4 mV over 1.79 to 2.5 MHz.
 
 .. figure:: fvc_pair_layout.png
 
    Layout of the matched FVC pair, 141.6 by 145.0 um, drawn by the project's
    layout script. It passes DRC and LVS in the CI run.
+
+.. figure:: logic_layout.png
+
+   The logic placed and routed by the kit's ORFS flow from the cell netlist
+   that the loop simulates, in a 100 um core (make logic-layout-png).

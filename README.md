@@ -39,11 +39,16 @@ RST_N ─► logic    FVC B ──► buffer B ──► VM2 ──┘          
 
 ## Results
 
+The datasheet (doc/datasheet.rst) gives the design, the ports, the operating
+conditions, the electrical table with the crossings beside it, the CLK
+output's duty cycle and edges, the error budget, the noise estimate and the
+curves. The summary here agrees with it.
+
 The FVC pair is drawn (doc/fvc_pair_layout.png), and every loop bench simulates
 its extraction (capacitance only) beside the other blocks' schematics, which
 carry estimated wire loads. In the lock runs the logic's pin cells are
 transistors and its core runs as events with the corner's SDF delays. The
-figures below come from `.ci/run` on a clean clone of commit 3163e2e with an
+figures below come from `.ci/run` on a clean clone of commit d180aca with an
 empty HOME, and the lock figures are measured from the waveforms by the lock
 command (`fll/lock_run.py`, with `fll/lock.py`). Figures marked model come from
 the loop model (`fll/model.py`) with parameters from block runs made in the same
@@ -51,20 +56,21 @@ command at the same corner.
 
 | Row (limit) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| locked_frequency (15.76 to 16.24 MHz), extracted pair | 15.992 MHz | 15.995 MHz | 16.007 MHz |
+| locked_frequency (15.76 to 16.24 MHz), extracted pair | 15.992 MHz | 15.995 MHz | 16.006 MHz |
 | lock_time (at most 10 us) | 6.0 us | 7.0 us | 5.5 us |
-| step_overshoot (at most 15%) | 0.90% | 0.32% | 0.45% |
+| step_overshoot (at most 15%) | 0.91% | 0.32% | 0.45% |
 | supply_current (at most 600 uA, tt): loop + logic core | 168.7 uA (166.0 + 2.7) | | |
-| model_agreement (within 0.5%): model against transistors, same command | +0.009% | +0.018% | -0.170% |
+| model_agreement (within 0.5%): model against transistors, same command | +0.008% | +0.018% | -0.170% |
 | locked frequency, model | 15.993 MHz | 15.998 MHz | 15.979 MHz |
 | model_lock_time (at most 10 us, own row), model | 5.5 us | 5.5 us | 4.5 us |
 | model_step_overshoot (at most 15%, own row), model | 0.21% | 0.75% | 0.63% |
 | frequency_noise (stretch), 1 kHz to 1 MHz, model estimate from .noise | 5.08 kHz rms | 4.08 kHz rms | 5.81 kHz rms |
 | vctrl_headroom (at least 0.35 V, own row) | 0.69 V | 0.41 V | 0.97 V |
 | lock_phase_errors (none, own row) | 0 | 0 | 0 |
-| phases gaps, share to reset and reset to share (at least 0.3 ns, own rows, transistor logic) | 0.80, 0.75 ns | 1.05, 0.96 ns | 0.71, 0.69 ns |
+| phases gaps, share to reset and reset to share (at least 0.3 ns, own rows, transistor logic) | 0.79, 0.75 ns | 1.04, 0.96 ns | 0.71, 0.69 ns |
 | clocked IB_EA, against 3 uA in the DC and AC benches | 3.30 uA | 3.48 uA | 2.88 uA |
 | locked FVC outputs VA, VB | 0.608, 0.609 V | 0.590, 0.591 V | 0.582, 0.582 V |
+| CLK duty cycle and slowest 10 to 90% rise and fall into 50 fF, 10 to 11 us | 47.4%, 0.093, 0.071 ns | 49.4%, 0.133, 0.106 ns | 48.5%, 0.073, 0.061 ns |
 | buffer_phase_margin (at least 60 deg) | 81.6 deg | 89.2 deg | 74.4 deg |
 | vref2_startup (at most 5 us) | 2.16 us | 2.19 us | 2.18 us |
 | mismatch_error (3 sigma within 3%), extracted pair | -1.27 to +1.24% | | |
@@ -92,7 +98,25 @@ untrimmed error on its own. At tt (same run) it reads:
 | REF at 30% and 70% duty, beyond the pair offset | +0.41%, -0.44% | extracted pair |
 
 The droop is shared by both FVCs and cancels at lock, and the duty figures hold
-only for a reference away from 50%, so neither is in the total.
+only for a reference away from 50%, so neither is in the total. The lock deck
+itself, at tt with REF at 30% and 70% duty (`make lock-duty` on commit
+425e518, whose circuits are those of the CI run), locked at 16.070 and
+15.920 MHz, +0.48% and -0.45% from the 50% run.
+
+The logic's own rows come from the same CI run. The self-checking bench ran
+in Icarus on the RTL and on the cell netlist with REF at 30, 50 and 70% duty
+and at 2.04 MHz, and found no failed check. The reset test found no unknown
+output. The kit's ORFS flow placed and routed the cell netlist that the loop
+simulates, and its slack is the worst of the slow and fast Liberty corners
+with a 5% derate.
+
+| Row (limit) | Figure |
+|---|---|
+| logic_bench (no failed check) | 0 |
+| logic_reset (no unknown output) | 0 |
+| flow_setup_slack (at least 0) | 28.60 ns (slow corner, clk_vco at 34 MHz) |
+| flow_hold_slack (at least 0) | 0.133 ns (fast corner, divided clock) |
+| flow_route_violations (none) | 0 |
 
 The local loops (bias_loops, schematic) have 60.2 to 66.7 deg of phase margin
 in fll_ref's VX/R_Q loop and 72.0 to 93.1 deg in the VCO's floor loop, and the
@@ -103,36 +127,38 @@ with the pair's extraction and the reference as its loads, and its core draws
 
 The stretch row locked_drift comes from the lock_drift command in the same CI
 run. It runs the unchanged lock deck at three temperatures as three ngspice
-processes side by side.
+processes side by side, which took 11.3 min of wall time.
 
 | Temperature | Locked frequency | Drift against 27 C | Lock time | Phase errors | ngspice CPU | Time points |
 |---|---|---|---|---|---|---|
-| -40 C | 16.0002 MHz | +0.051% | 5.5 us | 0 | 10.3 min | 151,522 |
-| 27 C | 15.9920 MHz | | 6.0 us | 0 | 10.2 min | 150,576 |
-| 125 C | 15.9733 MHz | -0.117% | 3.5 us | 0 | 9.7 min | 141,028 |
+| -40 C | 16.0002 MHz | +0.051% | 5.5 us | 0 | 9.9 min | 151,563 |
+| 27 C | 15.9921 MHz | | 6.0 us | 0 | 9.9 min | 150,669 |
+| 125 C | 15.9733 MHz | -0.118% | 3.5 us | 0 | 9.3 min | 141,209 |
 
-The row reads the drift furthest from zero, -0.117%, against ±1%. The events
+The row reads the drift furthest from zero, -0.118%, against ±1%. The events
 take the typ Liberty delays (25 C) at all three temperatures, because that is
 the only Liberty corner of the tt process.
 
-In that run the lock runs took 10.3 (tt), 10.4 (slow_cold) and 9.9 (fast_hot)
-minutes of ngspice CPU, with 150,576, 148,909 and 143,506 time points, of which
-40,416, 39,204 and 36,994 were rejected, against the plan's 20 min. These are
-the same time points as on the earlier design machine, where the same runs took
-31.0, 31.1 and 29.5 min, so the CPU figures depend on the machine. The lock
-deck runs with a charge tolerance of 1 fC and a 0.5 ns step limit. A copy of
-the fast_hot run with the limit halved moved the locked frequency by -0.0002%
-and the overshoot by -0.005 points.
+In that run the lock runs took 10.1 (tt), 10.2 (slow_cold) and 9.7 (fast_hot)
+minutes of ngspice CPU, with 150,669, 149,055 and 143,298 time points, of which
+40,463, 39,345 and 36,800 were rejected, against the plan's 20 min. On the
+earlier design machine the lock runs of commit f6efe17 took 31.0, 31.1 and
+29.5 min with nearly the same time points (150,576, 148,909 and 143,506), so
+the CPU figures depend on the machine. The lock deck runs with a charge
+tolerance of 1 fC and a 0.5 ns step limit. A copy of the fast_hot run with the
+limit halved moved the locked frequency by -0.0002% and the overshoot by
+-0.005 points.
 
-`signoff run signoff/fll.toml` ended SIGNOFF OPEN, with 20 of 25 spec items
-met and every failing item in `signoff/pending`. Both planted circuit faults
-were caught: a PTAT sink in fll_ref ten times too wide, by vco_temp, and an
-integrating capacitor drawn with half its side, by the model's overshoot row.
+`signoff run signoff/fll.toml` ended SIGNOFF PASS, with 25 of 25 spec items
+met, and each of the three planted faults in its configuration was caught: a
+PTAT sink in fll_ref ten times too wide, by vco_temp; an integrating capacitor
+drawn with half its side, by the model's overshoot row; and sequencer B clocked
+from the divider's second bit, by the logic bench.
 `signoff run signoff/fvc_pair.toml` ended SIGNOFF PASS: no DRC error, an LVS
 match, 20,532 um2, and the fvc bench (extracted) at 0.610 V (tt), 0.591 V
 (slow_cold) and 0.584 V (fast_hot) for both FVCs; the planted layout fault (one
-capacitor unit in the wrong group) is caught by LVS. CI took 20.0 min wall and
-106 CPU-min on 8 cores, against 45 min and 150 CPU-min.
+capacitor unit in the wrong group) is caught by LVS. CI took 18.3 min wall and
+104.5 CPU-min on 8 cores, against 45 min and 150 CPU-min.
 
 The integral gain of the loop (`make loop-gain`, schematic blocks) is
 0.720 per us at tt and spreads 1.17:1 over the three corners and 2.34:1 over
@@ -141,15 +167,16 @@ the crossings, against the plan's 2:1 and 3:1. At the four crossings
 deck locked at 15.995 to 16.055 MHz, with the largest overshoot (8.6%) at
 slow_cold_bcs and the longest lock time (9.0 us) at fast_hot_low_wcs, where the
 gain is lowest. Every crossing run is recorded in doc/crossings.rst. What is not
-met or not built yet is listed in `signoff/pending`.
+met yet is listed in `signoff/pending`, with its best figure.
 
-![Lock run at tt](doc/lock_tt.png)
+![Lock runs at the three corners](doc/lock_corners.png)
 
 ## Setting up and running
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice (with its
 Icarus bridge for d_cosim), Yosys, Icarus Verilog, OpenSTA (`sta`, for the
-core's SDF), a Python with KLayout's `klayout` module (`$PYTHON_EXE`, for the
+core's SDF), OpenROAD with the OpenROAD-flow-scripts in `$FLOW_HOME` (for the
+logic's flow), a Python with KLayout's `klayout` module (`$PYTHON_EXE`, for the
 layout) and the sign-off command `signoff`, which are installed on the design
 machines and are not installed by this project. Python packages come from
 `requirements.txt`.
@@ -157,11 +184,16 @@ machines and are not installed by this project. Python packages come from
     make layout     # draws the FVC pair into build/layout/fvc_pair.gds
     make logic      # synthesis, the transistor and co-simulated views, the core's events and SDFs
     make lock       # builds logic and layout and runs the lock bench at the typical corner
-    make lock-transistor  # the lock bench at the three corners with the whole logic as transistors
     make check      # pytest, then signoff run on signoff/fll.toml and signoff/fvc_pair.toml
+    make flow       # the logic through the kit's ORFS flow, in build/flow
+    make lock-transistor  # the lock bench at the three corners with the whole logic as transistors
     make lock-duty  # the lock bench at tt with REF at 30% and 70% duty
     make loop-gain  # factors of the integral gain at the corners and crossings
     make crossings  # each block's shortest bench at the crossings, outside CI, into doc/crossings.rst
+    make vco-max    # the VCO's frequency with VCTRL at VDD at the three corners, for the flow's constraints
+    make fvc-curve  # FVC B's output across its input frequency at the three corners
+    make datasheet-plots DATASHEET_RUNS=... DATASHEET_RUN=...  # the datasheet's curves from a signoff run
+    make logic-layout-png  # the routed logic's picture, doc/logic_layout.png
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
@@ -175,11 +207,12 @@ packages, builds the logic from source, prints `signoff/pending` and runs
 |---|---|
 | circuits/ | One leaf cell a file, and the top `fll` |
 | rtl/ | The logic, its synthesis script and the SDF script of its core |
+| flow/ | The logic's settings and constraints for the kit's ORFS flow |
 | layout/ | The drawing script of the FVC pair |
-| benches/ | ngspice decks, one for each transistor row of the specification |
-| fll/ | The lock, locked-drift and model commands, the loop model with its block runs and noise estimate, and measurement code for the lock run, the phases and the VCO's drift |
+| benches/ | ngspice decks, one for each transistor row of the specification, and the logic's Icarus testbenches |
+| fll/ | The lock, locked-drift, model, logic and flow commands, the loop model with its block runs and noise estimate, and measurement code for the lock run, the phases and the VCO's drift |
 | signoff/ | The sign-off configurations, the locked limits and the open items |
-| crossings/ | Configurations of the make targets outside CI: the crossings, the loop gain and the all-transistor lock run |
-| scripts/ | Logic netlists and events, lock plot, crossings report and loop-gain table |
-| doc/ | Design review, design notes, crossings and plots |
+| crossings/ | Configurations of the make targets outside CI: the crossings, the loop gain, the all-transistor lock run and the VCO's highest frequency |
+| scripts/ | Logic netlists and events, the datasheet's curves, the routed logic's picture, crossings report and loop-gain table |
+| doc/ | Datasheet, design review, design notes, crossings and plots |
 | tests/ | pytest cases of the measurement code, and the planted faults |
