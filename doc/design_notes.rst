@@ -700,7 +700,9 @@ The bench reads the loop's netlist
    netlist was made from the cell netlist that it simulates: the 18 pin
    cells must match instance for instance and net for net, and the core must
    be the same subcircuit instance (``-D logic=transistor``) or one d_cosim
-   instance (the default). Both views gave 19 matching instances.
+   instance (the default). Both views gave 19 matching instances. The flow
+   bench runs the same check (``fll/netlists.py``); it first had a reader of
+   its own that compared the pin cells alone, which was folded into this one.
 
 The logic's planted fault
    tests/faults/divider_bit_one.patch clocks sequencer B from bit 1 of the
@@ -719,10 +721,9 @@ flow/config.mk and flow/constraint.sdc, in the flow bench's run folder or, for
 and every cell is dont_touch, so the flow places and routes exactly the netlist
 that the loop simulates. The script fails if a synthesized cell is missing from
 the routed netlist or has another master there, and it prints the count of cells
-that the layout adds (added_cells). Before ORFS starts, it also compares the pin
-cells of the view that the loop simulates ($SIGNOFF_NETLIST, or
-build/logic/fll_logic_cosim.sp by hand) with the netlist's, cell by cell and net
-by net. ``make logic-layout-png`` runs the flow and draws doc/logic_layout.png
+that the layout adds (added_cells). Before ORFS starts, it also checks the view that
+the loop simulates ($SIGNOFF_NETLIST, or build/logic/fll_logic_cosim.sp by
+hand) against the netlist with the logic bench's own check (``fll/netlists.py``). ``make logic-layout-png`` runs the flow and draws doc/logic_layout.png
 from its GDS with klayout.
 
 The bench prints the worst setup and hold slack over both Liberty corners and

@@ -1,7 +1,6 @@
 """fll_logic through the kit's ORFS flow: worst slack of both corners and detailed route's violations."""
 
 import argparse
-import collections
 import json
 import os
 import re
@@ -11,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-from fll import report
+from fll import netlists, report
 
 ROOT = Path.cwd()
 CONFIG = ROOT / "flow" / "config.mk"
@@ -19,7 +18,6 @@ NETLIST = ROOT / "build" / "logic" / "fll_logic.v"
 # The loop's own view of the logic, read when signoff hands over none
 LOOP_VIEW = ROOT / "build" / "logic" / "fll_logic_cosim.sp"
 KIT_SPICE = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-SUPPLIES = {"vdd", "vss"}
 RUN_PATH = Path("ihp-sg13g2") / "fll_logic" / "base"
 ORFS_FOLDERS = ("logs", "objects", "reports", "results")
 MAX_CORES = 2
@@ -41,8 +39,6 @@ SUPPLY_PINS = re.compile(r"^supply pins (\d+), unconnected (\d+)$")
 MODULE = re.compile(r"^\s*module\s+([A-Za-z_]\w*)\s*\(", re.M)
 INSTANCE = re.compile(r"^\s*([A-Za-z_]\w*)\s+(\\\S+|[A-Za-z_]\w*)\s*\(", re.M)
 KEYWORDS = {"module", "input", "output", "inout", "wire", "reg", "assign", "endmodule"}
-INSTANCE_BLOCK = re.compile(r"^\s*([A-Za-z_]\w*)\s+(\\\S+|[A-Za-z_]\w*)\s*\((.*?)\)\s*;", re.M | re.S)
-CONNECTION = re.compile(r"\.(\w+)\s*\(\s*(\\\S+|[^()\s]+)\s*\)")
 
 
 class FlowError(ValueError):
@@ -213,88 +209,6 @@ def compare_cells(synthesized, routed):
     return sorted(set(routed) - set(synthesized))
 
 
-def spice_lines(text):
-    """Lines of a SPICE netlist with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise FlowError("the SPICE netlist starts with a continuation")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def read_subckt_ports(text):
-    """{subcircuit name in lower case: its ports} of a SPICE netlist."""
-    ports = {}
-    for line in spice_lines(text):
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1:
-            ports[words[1].lower()] = [word for word in words[2:] if "=" not in word]
-    return ports
-
-
-def read_spice_pin_cells(text, ports, top="fll_logic"):
-    """Kit cells at the top of the SPICE view, as a count of (cell, ((pin, net), ...)) without supplies."""
-    cells = collections.Counter()
-    inside = False
-    found = False
-    for line in spice_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == top
-            found = found or inside
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("x"):
-            nets = [word for word in words[1:] if "=" not in word]
-            cell = nets.pop().lower()
-            if not cell.startswith("sg13g2_"):
-                continue
-            if cell not in ports:
-                raise FlowError(f"the kit has no subcircuit {cell}")
-            if len(nets) != len(ports[cell]):
-                raise FlowError(f"{words[0]} gives {len(nets)} nets to {cell}, which has {len(ports[cell])} pins")
-            cells[(cell, tuple(sorted((pin, net) for pin, net in zip(ports[cell], nets)
-                                      if pin.lower() not in SUPPLIES)))] += 1
-    if not found:
-        raise FlowError(f"the SPICE view has no subcircuit {top}")
-    return cells
-
-
-def read_verilog_pin_cells(text, top="fll_logic"):
-    """Kit cells of the netlist's top module, counted as read_spice_pin_cells counts them."""
-    module = re.search(rf"^\s*module\s+{top}\s*\((.*?)^\s*endmodule", text, re.M | re.S)
-    if not module:
-        raise FlowError(f"the netlist has no module {top}")
-    body = module.group(1).split(";", 1)[1] if ";" in module.group(1) else ""
-    cells = collections.Counter()
-    for cell, name, connections in INSTANCE_BLOCK.findall(body):
-        if cell.startswith("sg13g2_"):
-            pins = tuple(sorted((pin, net.lstrip("\\")) for pin, net in CONNECTION.findall(connections)))
-            cells[(cell.lower(), pins)] += 1
-    return cells
-
-
-def check_pin_cells(spice_cells, verilog_cells):
-    """Raises unless the simulated view holds exactly the netlist's kit cells at the top."""
-    if not verilog_cells:
-        raise FlowError("the netlist has no kit cell at its top")
-    only_spice = spice_cells - verilog_cells
-    only_verilog = verilog_cells - spice_cells
-    if only_spice or only_verilog:
-        shown = [f"{cell} on {dict(pins)}" for cell, pins in list(only_spice)[:3] + list(only_verilog)[:3]]
-        raise FlowError(f"the simulated view and the placed netlist differ in {sum(only_spice.values())} and "
-                        f"{sum(only_verilog.values())} pin cells: " + "; ".join(shown))
-    return sum(verilog_cells.values())
-
-
 def read(path):
     try:
         return path.read_text()
@@ -326,9 +240,8 @@ def figures(work, netlist=None):
 
 
 def check_simulated_view(netlist, view, kit):
-    """Raises unless the view of the logic that the loop simulates has the netlist's pin cells."""
-    check_pin_cells(read_spice_pin_cells(read(view), read_subckt_ports(read(kit))),
-                    read_verilog_pin_cells(read(netlist)))
+    """Raises unless the view of the logic that the loop simulates holds the netlist's cells."""
+    return netlists.same_top(read(netlist), read(view), read(kit))
 
 
 def run_flow(work, cores):
@@ -371,7 +284,7 @@ def main(argv=None):
             run_flow(work, cores)
         return figures(work)
 
-    return report.run("flow", compute, (FlowError, OSError))
+    return report.run("flow", compute, (FlowError, netlists.NetlistError, OSError))
 
 
 if __name__ == "__main__":

@@ -6,9 +6,10 @@ import re
 import shutil
 import subprocess
 import sys
-from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
+
+from fll.netlists import TOP, NetlistError, same_top
 
 ROOT = Path.cwd()
 BENCH = ROOT / "benches" / "logic_bench.sv"
@@ -35,9 +36,6 @@ CASE_TITLES = {
     "ref_step": "REF 2.04 MHz (+2%) at 50% duty",
 }
 VIEWS = ("rtl", "netlist")
-TOP = "fll_logic"
-CORE = "fll_logic_core"
-SUPPLIES = {"vdd", "vss"}
 CHECKS = ("divide_ratio", "share_reset_overlap", "charging_capacitors", "early_share", "model_mismatch")
 
 # The least stimulus that a run must have seen, so that a broken bench can't pass by checking nothing
@@ -114,66 +112,6 @@ def read_run(text, tag, checks, coverage):
     if silent := sorted({check for check, _, _ in details if failed[check] == 0}):
         raise BenchError(f"{tag}: {', '.join(silent)} fired but counts 0")
     return Run(failed, checked, details)
-
-
-def verilog_instances(text, module=TOP):
-    """[(cell, {pin: net})] of every instance in a module of a Yosys netlist, lower case."""
-    found = re.search(rf"(?ms)^module\s+{module}\s*\(.*?\);(.*?)^endmodule", text)
-    if not found:
-        raise BenchError(f"the cell netlist has no module {module}")
-    instances = []
-    for cell, body in re.findall(r"(?ms)^\s*(\w+)\s+\S+\s*\((\s*\..*?)\);", found[1]):
-        pins = dict(re.findall(r"\.(\w+)\s*\(\s*([^()\s]*)\s*\)", body))
-        instances.append((cell.lower(), {pin.lower(): net.lower() for pin, net in pins.items()}))
-    return instances
-
-
-def spice_instances(text, subcircuit=TOP):
-    """([(cell, {pin: net})] of the subcircuit's X instances without supplies, d_cosim instances)."""
-    text = re.sub(r"\n\+", " ", text)
-    pins = {name.lower(): words.lower().split() for name, words in re.findall(r"(?im)^\.subckt\s+(\S+)\s+(.*)$", text)}
-    found = re.search(rf"(?ims)^\.subckt\s+{subcircuit}\s.*?$(.*?)^\.ends", text)
-    if not found:
-        raise BenchError(f"the SPICE netlist has no subcircuit {subcircuit}")
-    body = found[1]
-    cosim_models = {name.lower() for name in re.findall(r"(?im)^\.model\s+(\S+)\s+d_cosim\b", text)}
-    instances, cosim = [], 0
-    for line in body.split("\n"):
-        words = [word for word in line.split() if "=" not in word]
-        if not words:
-            continue
-        if words[0][0] in "xX":
-            cell = words[-1].lower()
-            if cell not in pins:
-                raise BenchError(f"the SPICE netlist does not define {cell}, used by {words[0]}")
-            if len(pins[cell]) != len(words) - 2:
-                raise BenchError(f"{words[0]} connects {len(words) - 2} nets to the {len(pins[cell])} pins of {cell}")
-            nets = dict(zip(pins[cell], (word.lower() for word in words[1:-1])))
-            instances.append((cell, {pin: net for pin, net in nets.items() if pin not in SUPPLIES}))
-        elif words[0][0] in "aA" and words[-1].lower() in cosim_models:
-            cosim += 1
-    return instances, cosim
-
-
-def same_top(verilog, spice):
-    """Raises unless the SPICE netlist's fll_logic holds the kit cells of the Verilog netlist's,
-    net for net, and its core as the same subcircuit instance or as one d_cosim instance.
-    Returns the count of instances matched."""
-    gates = verilog_instances(verilog)
-    cells, cosim = spice_instances(spice)
-    events = cosim > 0 and not any(cell == CORE for cell, _ in cells)
-    if events:
-        if cosim != 1:
-            raise BenchError(f"{TOP} in the SPICE netlist holds {cosim} d_cosim instances, not one core")
-        gates = [(cell, pins) for cell, pins in gates if cell != CORE]
-    wanted = Counter((cell, tuple(sorted(pins.items()))) for cell, pins in gates)
-    given = Counter((cell, tuple(sorted(pins.items()))) for cell, pins in cells)
-    if wanted != given:
-        missing = [f"{cell} {dict(pins)}" for cell, pins in (wanted - given)]
-        extra = [f"{cell} {dict(pins)}" for cell, pins in (given - wanted)]
-        raise BenchError(f"{TOP} differs between the cell netlist and the SPICE netlist: only in the cell netlist "
-                         f"{'; '.join(missing[:3]) or 'nothing'}, only in the SPICE netlist {'; '.join(extra[:3]) or 'nothing'}")
-    return sum(wanted.values()) + int(events)
 
 
 def kit_models():
@@ -303,7 +241,7 @@ def main(argv=None):
         matched = same_top(Path(args.netlist).read_text(), Path(spice).read_text())
         runs, reset = run_all(folder, args.rtl, args.netlist)
         found = figures(runs, reset)
-    except (BenchError, OSError) as error:
+    except (BenchError, NetlistError, OSError) as error:
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1
     print(f"{TOP} of the SPICE netlist: {matched} instances as in the cell netlist")

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from fll import lock
+from fll.model import F_REF, RATIO
 from fll.block_runs import MeasureError, check_operating_point, read_table, set_parameters
 from fll.lock_run import compose, simulate
 
@@ -12,7 +13,7 @@ ROOT = Path.cwd()
 CURVE_DECK = ROOT / "benches" / "model_vco.sp"
 HOLD_DECK = ROOT / "benches" / "model_vco_hold.sp"
 
-TARGET = 16e6
+TARGET = RATIO * F_REF
 HOLD_TEMPERATURES = (-40, 27, 125)
 FEWEST_POINTS = 8
 SHORTEST_STEP = 100e-9

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from fll import flow
+from fll import flow, netlists
 from fll.flow import FlowError
 
 CASES = Path(__file__).parent / "cases" / "flow"
@@ -310,37 +310,31 @@ def test_stale_reports_are_cleared_before_a_run(tmp_path, monkeypatch, capsys):
     assert "can't read" in captured.err
 
 
-def pin_cells(view):
-    return flow.read_spice_pin_cells(view, flow.read_subckt_ports(case("kit.spice")))
+def check_view(view):
+    return flow.check_simulated_view(CASES / "synthesized.v", view, CASES / "kit.spice")
 
 
-def test_simulated_view_holds_the_netlists_pin_cells():
-    verilog = flow.read_verilog_pin_cells(case("synthesized.v"))
-    assert verilog == {("sg13g2_buf_2", (("A", "A"), ("X", "n1"))): 1}
-    assert flow.check_pin_cells(pin_cells(case("view.sp")), verilog) == 1
-
-
-@pytest.mark.parametrize("old, new", [
-    ("X0 n1 A VDD", "X0 A n1 VDD"),
-    ("+ VSS sg13g2_buf_2", "+ VSS sg13g2_inv_1"),
-    ("a_core", "X1 n2 n1 VDD VSS sg13g2_buf_2\na_core"),
-    ("X0 n1 A VDD\n+ VSS sg13g2_buf_2\n", ""),
-])
-def test_simulated_view_that_differs_fails(old, new):
-    view = case("view.sp")
-    assert old in view
-    with pytest.raises(FlowError, match="the simulated view and the placed netlist differ"):
-        flow.check_pin_cells(pin_cells(view.replace(old, new)), flow.read_verilog_pin_cells(case("synthesized.v")))
+def test_simulated_view_holds_the_netlists_cells(tmp_path):
+    # The pin buffer and the core as one d_cosim instance
+    assert check_view(CASES / "view.sp") == 2
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("sg13g2_buf_2\na_core", "sg13g2_buf_8\na_core", "the kit has no subcircuit sg13g2_buf_8"),
-    ("X0 n1 A VDD", "X0 n1 VDD", "gives 3 nets to sg13g2_buf_2, which has 4 pins"),
+    ("X0 n1 A VDD", "X0 A n1 VDD", "differs"),
+    ("+ VSS sg13g2_buf_2", "+ VSS sg13g2_inv_1", "differs"),
+    ("a_core", "X1 n2 n1 VDD VSS sg13g2_buf_2\na_core", "differs"),
+    ("X0 n1 A VDD\n+ VSS sg13g2_buf_2\n", "", "differs"),
+    ("sg13g2_buf_2\na_core", "sg13g2_buf_8\na_core", "does not define sg13g2_buf_8"),
+    ("X0 n1 A VDD", "X0 n1 VDD", "connects 3 nets to the 4 pins of sg13g2_buf_2"),
     (".SUBCKT fll_logic", ".SUBCKT other", "no subcircuit fll_logic"),
 ])
-def test_unreadable_simulated_view_fails(old, new, message):
-    with pytest.raises(FlowError, match=message):
-        pin_cells(case("view.sp").replace(old, new))
+def test_simulated_view_that_differs_or_is_unreadable_fails(tmp_path, old, new, message):
+    text = case("view.sp")
+    assert old in text
+    view = tmp_path / "view.sp"
+    view.write_text(text.replace(old, new))
+    with pytest.raises(netlists.NetlistError, match=message):
+        check_view(view)
 
 
 def test_simulated_view_is_checked_before_the_flow_runs(tmp_path, monkeypatch, capsys):

@@ -6,13 +6,13 @@ module fll_logic(A, Y);
     .A(A),
     .X(n1)
   );
-  inner core (
+  fll_logic_core core (
     .a(n1),
     .y(Y)
   );
 endmodule
 
-module inner(a, y);
+module fll_logic_core(a, y);
   input a;
   output y;
   wire [1:0] n;
