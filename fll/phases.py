@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from fll import report, tables
+from fll import lock, report, tables
 from fll.tables import MeasureError, column_name
 
 CAPACITORS = {
@@ -31,13 +31,7 @@ def read_table(path):
 
 def crossings(time, signal, level):
     """(rising, falling) times at which the signal crosses level, linearly interpolated."""
-    below = signal < level
-    found = []
-    for index in (np.nonzero(below[:-1] & ~below[1:])[0], np.nonzero(~below[:-1] & below[1:])[0]):
-        t0, t1 = time[index], time[index + 1]
-        v0, v1 = signal[index], signal[index + 1]
-        found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
-    return tuple(found)
+    return lock.rising_edges(time, signal, level), lock.falling_edges(time, signal, level)
 
 
 class Line:

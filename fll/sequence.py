@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from fll import lock
+
 LINES = ["a_charge1", "a_charge2", "a_share1", "a_share2", "a_reset1", "a_reset2",
          "b_charge1", "b_charge2", "b_share1", "b_share2", "b_reset1", "b_reset2", "r_share", "r_reset"]
 
@@ -11,11 +13,11 @@ class MeasureError(ValueError):
 
 
 def crossings(time, signal, level):
-    """(times, rising) of every crossing of level, linearly interpolated."""
-    above = signal > level
-    index = np.nonzero(above[:-1] != above[1:])[0]
-    t0, t1, v0, v1 = time[index], time[index + 1], signal[index], signal[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0), above[index + 1]
+    """(times, rising) of every crossing of level in time order, linearly interpolated."""
+    up, down = lock.rising_edges(time, signal, level), lock.falling_edges(time, signal, level)
+    times = np.concatenate([up, down])
+    order = np.argsort(times, kind="stable")
+    return times[order], np.concatenate([np.ones(len(up), bool), np.zeros(len(down), bool)])[order]
 
 
 def sequencer(clock_edges, samples):
