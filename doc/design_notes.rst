@@ -350,6 +350,18 @@ Lock run CPU time against the solver settings (open)
    iteration while an edge runs through some fifteen stages, and solver
    settings do not change that.
 
+CLK duty and edges
+   The lock command measures the CLK output's duty cycle and its slowest 10
+   to 90% rise and fall over the locked window (10 to 11 us) on the lock
+   table's own time points, since the deck prints no .meas for them. Its first
+   cut read the fall times with the wrong sign, which its known-answer tests
+   caught before any run used it. ngspice places its points 2 to 27 ps apart
+   across a CLK edge, so every edge holds at least 9 of them between 10 and
+   90%. With every second point dropped the rise reads 3.5 to 4.5% longer and
+   the fall 1.2 to 1.7% longer, and the duty does not move, so an edge with
+   fewer than 4 points now fails the run rather than reading the points'
+   spacing as an edge.
+
 Loop gain
 ---------
 
@@ -711,6 +723,15 @@ The logic's planted fault
    gives logic.failures = 4006 against the row's 0 (2003 each on the RTL and
    on the netlist, 354 of them divide_ratio), and no unknown output.
 
+Patches against the moved RTL
+   The buffer after the divider and the one on its reset (Logic flow, below)
+   changed the lines that the planted fault (divider_bit_one) and the
+   divide_by_seven case patch, so neither applied any longer, and signoff
+   would have reported the fault as one that can't run. Both were written
+   again against the new RTL. A patch's context follows the RTL: pytest
+   applies every case on each run, and signoff's fault check reports a fault
+   whose patch no longer applies.
+
 Logic flow
 ----------
 
@@ -974,3 +995,20 @@ The model's circuit fault
    its area. The model bench then reads 45.7% overshoot at fast_hot (signoff
    sim on a patched copy) against the own row's 15%, while the nominal model
    gives 0.63%.
+
+REF duty against the model
+   The model's FVC figures come from block runs at 50% REF duty. In the lock
+   deck at tt with REF at 30% and 70% duty (make lock-duty on commit 425e518)
+   the transistors locked at 16.070 and 15.920 MHz while the model stayed at
+   15.993 MHz, so lock.model_error_pct read -0.47% and +0.46%, close to the
+   0.5% of model_agreement, which binds at 50% duty only. The duty error
+   itself is the drawn pair's (lock_duty_error in signoff/pending). Not
+   fixed: an FVC block run at the lock run's own duty would carry it into the
+   model.
+
+FVC curve from two points
+   The model bench's FVC block run takes FVC B at 2 and 2.08 MHz only, so the
+   datasheet's transfer curve was first the model's a/f + b through those two
+   points. ``make fvc-curve`` now runs the pair's fvc bench with FVC B's
+   period swept from 400 to 560 ns (2.5 to 1.79 MHz) at the three corners,
+   and the model's curve lies within 4 mV of every swept point.
