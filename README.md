@@ -158,7 +158,10 @@ from the divider's second bit, by the logic bench.
 match, 20,532 um2, and the fvc bench (extracted) at 0.610 V (tt), 0.591 V
 (slow_cold) and 0.584 V (fast_hot) for both FVCs; the planted layout fault (one
 capacitor unit in the wrong group) is caught by LVS. CI took 18.3 min wall and
-104.5 CPU-min on 8 cores, against 45 min and 150 CPU-min.
+104.5 CPU-min on 8 cores, against 45 min and 150 CPU-min. CI on a clean clone
+of commit 8e7d72d, which folds the logic bench's and the flow's netlist checks
+into one and takes every level crossing from the lock measurement, gave the
+same figures and both SIGNOFF PASS, in 17.6 min wall and 101.4 CPU-min.
 
 The integral gain of the loop (`make loop-gain`, schematic blocks) is
 0.720 per us at tt and spreads 1.17:1 over the three corners and 2.34:1 over
