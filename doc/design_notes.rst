@@ -919,7 +919,7 @@ at every REF edge and B at every eighth VCO cycle. The buffers add their
 offsets, the amplifier's current is its measured curve against the input
 difference (slew boost and offset included) less its output conductance, and
 C_INT with R_Z integrates it within the measured output range. The VCO is its
-measured curve against VCTRL. Between REF edges we take 64 steps. The model's
+measured curve against VCTRL, with the floor taken as flat. Between REF edges we take 64 steps. The model's
 per-period means go through the lock bench's own measurement code
 (``lock.period_figures``), so its 10 to 11 us mean, lock time and overshoot are
 taken exactly as the transistors' are.
@@ -1005,6 +1005,23 @@ REF duty against the model
    itself is the drawn pair's (lock_duty_error in signoff/pending). Not
    fixed: an FVC block run at the lock run's own duty would carry it into the
    model.
+
+Flat VCO floor refused
+   At ff, 1.32 V, -40 C with bcs passives the VCO staircase read 12.1300 MHz
+   at VCTRL 0 and 12.1283 MHz at 0.13 V, then 12.590 and 16.670 MHz. The
+   floor is flat by design (only I_FLOOR flows there), and the two readings
+   differ by 0.014%, the staircase's own scatter. The model's parameters
+   refused every step that did not rise, so the lock command stopped with
+   "vco_curve: the frequency must rise with VCTRL" and printed no figure,
+   although the transistor loop had locked at 15.9988 MHz with VCTRL at
+   0.369 V. At slow_cold the floor had passed only because its second step
+   happened to rise by 0.008%, and its first step reads 0.27% low because the
+   VCO is still settling after RST_N. The model now takes the leading points
+   within 0.5% of the first as one floor at their mean and asks the curve to
+   rise at every step from there. A curve that falls above its floor, dips
+   below it or stays flat throughout is still refused. The lock command at
+   that crossing then gave 15.9985 MHz from the model against 15.9988 MHz on
+   transistors (model_error_pct -0.002%).
 
 FVC curve from two points
    The model bench's FVC block run takes FVC B at 2 and 2.08 MHz only, so the

@@ -286,3 +286,25 @@ can gain.
      - The lock command runs the phases deck with the core on a supply of its
        own (fll_logic_metered) at the same corner and adds its current.
      - lock.idd_ua, printed with lock.idd_loop_ua and lock.idd_events_ua
+
+Review of the signed-off design
+-------------------------------
+
+The signed-off design was run again beyond CI's corners, at fast transistors,
+1.32 V and -40 C with bcs passives, which the specification's ranges allow and
+which neither CI nor the first crossings reached.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The VCO's floor read 12.1300 then 12.1283 MHz, so the model refused its curve.
+     - no lock figure there
+     - The floor is taken as flat within 0.5%.
+     - make crossings, pytest

@@ -16,6 +16,10 @@ END = 16e-6
 # The deck's REF after the +2% step, 2.04 MHz rounded as the deck writes it
 STEPPED_PERIOD = 490.196e-9
 SUBSTEPS = 64
+# The staircase reads the VCO's floor to within 0.3% (its first step is still settling after
+# RST_N), and the knee's first step rises by 1.3% or more. The floor is taken as flat within
+# this band, so the model sets aside at most 0.5% of shape where the loop only passes in pull-in.
+FLOOR_BAND = 0.005
 
 
 class ModelError(ValueError):
@@ -57,9 +61,7 @@ class Parameters:
         if not self.vctrl_min_v < self.vctrl_max_v:
             raise ModelError(f"VCTRL range {self.vctrl_min_v} to {self.vctrl_max_v} V is empty")
         self.amp_table = table(self.amp_curve, "amp_curve")
-        self.vco_table = table(self.vco_curve, "vco_curve")
-        if np.any(np.diff(self.vco_table[1]) <= 0):
-            raise ModelError("vco_curve: the frequency must rise with VCTRL")
+        self.vco_table = vco_table(self.vco_curve)
         self.ic_table = table(self.ic_scale, "ic_scale") if self.ic_scale is not None else None
         if not self.ratio >= 1:
             raise ModelError(f"divider ratio {self.ratio}")
@@ -84,6 +86,25 @@ def table(points, name):
     if np.any(np.diff(data[:, 0]) <= 0):
         raise ModelError(f"{name} repeats an x value")
     return data[:, 0], data[:, 1]
+
+
+def vco_table(points):
+    """The VCO's curve as (VCTRL, Hz) arrays, its floor taken as flat. The leading points within
+    FLOOR_BAND of the first are the floor, where only I_FLOOR flows, and read as their mean.
+    From the floor on, the frequency must rise at every step."""
+    volts, hertz = table(points, "vco_curve")
+    if not np.all(hertz > 0):
+        raise ModelError("vco_curve holds a frequency that is not positive")
+    floor = 1
+    while floor < len(hertz) and abs(hertz[floor] / hertz[0] - 1) <= FLOOR_BAND:
+        floor += 1
+    if floor == len(hertz):
+        raise ModelError(f"vco_curve stays within {100 * FLOOR_BAND:g}% of its floor over the whole range")
+    hertz = hertz.copy()
+    hertz[:floor] = hertz[:floor].mean()
+    if np.any(np.diff(hertz[floor - 1:]) <= 0):
+        raise ModelError("vco_curve: above its floor the frequency must rise with VCTRL")
+    return volts, hertz
 
 
 def ref_edges(step=True):

@@ -86,6 +86,57 @@ def test_garbled_curve_fails():
         ideal(amp_curve=[(0.0, "x"), (1.0, 1e-6)])
 
 
+# A staircase read at ff, 1.32 V, -40 C: a flat floor whose second point reads 0.014% lower
+NOISY_FLOOR = [(0.0, 12.1300e6), (0.13, 12.1283e6), (0.26, 12.590e6), (0.39, 16.670e6), (0.52, 20.886e6),
+               (0.65, 24.9e6), (0.78, 28.7e6), (0.91, 32.2e6), (1.04, 35.0e6), (1.17, 36.3e6)]
+
+
+@pytest.mark.parametrize("scale", [1, 2])
+def test_a_noisy_flat_floor_is_read_as_flat(scale):
+    curve = [(volts, scale * hertz) for volts, hertz in NOISY_FLOOR]
+    volts, hertz = model.vco_table(curve)
+    assert list(volts) == [point[0] for point in curve]
+    assert hertz[:2] == pytest.approx([scale * 12.12915e6] * 2, rel=1e-9)
+    assert list(hertz[2:]) == [point[1] for point in curve[2:]]
+    p = ideal(vco_curve=curve)
+    assert model.Loop(p).frequency(0.05) == pytest.approx(scale * 12.12915e6, rel=1e-9)
+
+
+def test_a_noisy_flat_floor_locks():
+    assert model.figures(ideal(vco_curve=NOISY_FLOOR))["f_locked_mhz"] == pytest.approx(16.0, rel=2e-4)
+
+
+def test_a_floor_that_settles_upwards_is_one_floor():
+    # The first step reads low while the VCO settles after RST_N (slow_cold)
+    curve = [(0.0, 7.9485e6), (0.103, 7.9701e6), (0.207, 7.9708e6), (0.31, 8.2773e6), (0.413, 10.764e6), (0.9, 20e6)]
+    assert model.vco_table(curve)[1][:3] == pytest.approx([7.96313e6] * 3, rel=1e-6)
+
+
+def test_a_curve_rising_from_its_first_point_is_unchanged():
+    curve = [(0.0, 11.5631e6), (0.13, 11.7184e6), (0.26, 13.8996e6), (0.39, 17.1036e6)]
+    assert list(model.vco_table(curve)[1]) == [hertz for _, hertz in curve]
+
+
+@pytest.mark.parametrize("curve, message", [
+    # falls through 16 MHz above the floor
+    ([(0.0, 12e6), (0.2, 12e6), (0.4, 17e6), (0.6, 15e6), (0.8, 20e6)], "above its floor"),
+    # flat where the loop locks
+    ([(0.0, 12e6), (0.2, 12.01e6), (0.4, 14e6), (0.6, 17e6), (0.8, 17e6)], "above its floor"),
+    # falls from the first point by more than the floor's band
+    ([(0.0, 12e6), (0.2, 11.9e6), (0.4, 14e6), (0.6, 17e6)], "above its floor"),
+    # the knee dips below the floor
+    ([(0.0, 12e6), (0.2, 12.03e6), (0.4, 11.5e6), (0.6, 17e6)], "above its floor"),
+    ([(0.0, 12e6), (0.5, 12.01e6), (1.0, 11.99e6)], "whole range"),
+    ([(0.0, -12e6), (0.5, 12e6), (1.0, 20e6)], "not positive"),
+    ([(0.0, 12e6), (0.5, float("nan")), (1.0, 20e6)], "not numbers"),
+])
+def test_a_curve_the_loop_cannot_use_is_refused(curve, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.vco_table(curve)
+    with pytest.raises(model.ModelError, match="vco_curve"):
+        ideal(vco_curve=curve)
+
+
 def test_step_is_two_percent_and_measured_as_the_bench_does():
     periods, _ = model.run(ideal(), step=False)
     assert abs(periods[-1][2] / periods[20][2] - 1) < 1e-3
