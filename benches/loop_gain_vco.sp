@@ -8,6 +8,8 @@
 
 .param vdd=1.2
 .option method=gear reltol=1e-4
+* chgtol as in vco_temp.sp, against the NaN across the latch flip
+.option chgtol=1e-15
 
 vdd vdd 0 {vdd}
 xref vdd 0 vx vref1 vref2 ib_fvc ib_bufa ib_bufb ib_amp ib_vco fll_ref

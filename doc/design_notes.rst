@@ -400,6 +400,15 @@ Overshoot at slow_cold_bcs after the FVC level was raised
    9.0 us with 2.6% overshoot at fast_hot_low_wcs, where the loop had still
    not settled by 10 to 11 us (16.055 MHz).
 
+Search for 16 MHz stopped at the top of the supply
+   make loop-gain at ff, 1.32 V, -40 C with bcs passives stopped with
+   'timestep too small' in loop_gain_vco's first transient, and the secant
+   search then went on from stale values and took K_VCO at 0.6 V (23.4 MHz)
+   instead of at 16 MHz. The bench had the default charge tolerance, which the
+   VCO's other benches had already left for the NaN across the latch flip
+   (Lock bench, below). With chgtol = 1e-15 C it finds 16 MHz at 0.369 V and
+   31.2 MHz/V there, and the other corners' figures did not move.
+
 VCTRL headroom under mismatch (open)
    Ten mismatch samples of the VCO alone at slow_cold (ss, 1.08 V, -40 C, wcs)
    put the 16 MHz point at 0.675 V mean with a 27 mV sigma, so mean + 3 sigma is

@@ -13,7 +13,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "crossings/loop_gain.toml"
-CORNERS = ["tt", "slow_cold", "fast_hot", "slow_cold_bcs", "slow_cold_wcs", "fast_hot_low_bcs", "fast_hot_low_wcs"]
+CORNERS = ["tt", "slow_cold", "fast_hot", "slow_cold_bcs", "slow_cold_wcs", "fast_hot_low_bcs", "fast_hot_low_wcs",
+           "fast_cold_high_bcs"]
 CROSSINGS = CORNERS[3:]
 F_CLK = 16e6
 FIGURE = re.compile(r"^([a-z_0-9]+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$")
