@@ -1,8 +1,9 @@
 * Error amplifier: folded-cascode OTA with slew boost, integrating onto C_INT and R_Z
 
 .subckt error_amp VDD VSS INP INN RST_N IB_EA IB VCTRL
-* R_Z length; 75u gives about 20k
-.param rz_len=75u
+* R_Z length; 150u gives about 38k, a zero near 400 kHz at tt. Half of it left 16%
+* step overshoot at ff, 1.32 V, -40 C with bcs passives, where the integral gain peaks.
+.param rz_len=150u
 
 * tail, about a sixth of IB_EA
 xmde  IB_EA IB_EA VSS VSS sg13_lv_nmos w=16u l=4u ng=4  $ IB_EA diode, six times the tail

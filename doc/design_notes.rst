@@ -400,14 +400,56 @@ Overshoot at slow_cold_bcs after the FVC level was raised
    9.0 us with 2.6% overshoot at fast_hot_low_wcs, where the loop had still
    not settled by 10 to 11 us (16.055 MHz).
 
+Step overshoot at the top of the supply
+   At ff, 1.32 V, -40 C with bcs passives the lock deck overshot by 16.11%
+   after the +2% step, against the 15% row (lock command, core as events,
+   extracted pair), and locked at 15.9988 MHz in 5.0 us. The integral gain
+   peaks there. make loop-gain gives Gm 8.97 uS, C_INT 9.14 pF, K_VCO
+   31.2 MHz/V at the 16 MHz point and an FVC level of 0.572 V, so w_I is
+   1.094 per us, 1.52 times tt, and 2.79 times fast_hot_low_wcs. Cold raises
+   Gm through 1/UT and the bcs passives raise K_VCO and lower C_INT, so all
+   three factors peak at this crossing. The zero of R_Z and C_INT sat near
+   1 MHz, about six times the loop's crossover there, and the proportional
+   path added little damping. Per REF period the transistors' error and
+   VCTRL after the step followed the model's within about 1 mV of VCTRL, but
+   1 mV is 31 kHz there, ten points of overshoot on a 2% step, so the model
+   read only 6.7%.
+
+   R_Z was lengthened and the lock command run at both ends of the gain
+   range (hand copies of the circuits, one thread a run). fast_hot_low_wcs
+   has the lowest gain, where the loop locked at 9.0 us and still read
+   16.055 MHz at 10 to 11 us before the change:
+
+   - 1.5 times R_Z: 13.13% overshoot at the top, lock at 8.0 us at the low
+     end (16.014 MHz);
+   - 2 times: 10.57% and 7.0 us (15.988 MHz);
+   - 2.5 times: 8.33% and 4.0 us (15.960 MHz);
+   - 3 times: 6.89% and 5.0 us (15.933 MHz, reached from below).
+
+   A longer R_Z moves the zero towards the slow pole of the integrator, so
+   the pull-in overshoot shrinks, but what is left of the error decays more
+   slowly at the low-gain end. From 2.5 times on the 10 to 11 us mean there
+   sits 0.25% or more below 16 MHz and still moving. R_Z is now twice as
+   long (about 38 kohm at tt). At the three corners and the other crossings
+   the loop then locked in 4.0 to 6.5 us with 0.27 to 4.9% overshoot, so the
+   plan's loop budget (8 us, 12%) holds at every corner and crossing.
+
 Search for 16 MHz stopped at the top of the supply
    make loop-gain at ff, 1.32 V, -40 C with bcs passives stopped with
    'timestep too small' in loop_gain_vco's first transient, and the secant
    search then went on from stale values and took K_VCO at 0.6 V (23.4 MHz)
    instead of at 16 MHz. The bench had the default charge tolerance, which the
    VCO's other benches had already left for the NaN across the latch flip
-   (Lock bench, below). With chgtol = 1e-15 C it finds 16 MHz at 0.369 V and
+   (Lock bench, above). With chgtol = 1e-15 C it finds 16 MHz at 0.369 V and
    31.2 MHz/V there, and the other corners' figures did not move.
+
+Lock runs of make crossings read as failures
+   Since the lock command also runs the model, it prints more figures than
+   signoff sim puts on its summary line, which then ends in "and 6 more".
+   scripts/crossings.py took that line for a garbled one and listed every
+   lock run as failed, although each had met its rows. The script now reads
+   the figures that were left out from the command's own log in the run
+   folder, and fails the run unless it finds exactly as many.
 
 VCTRL headroom under mismatch (open)
    Ten mismatch samples of the VCO alone at slow_cold (ss, 1.08 V, -40 C, wcs)

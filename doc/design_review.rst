@@ -308,3 +308,8 @@ which neither CI nor the first crossings reached.
      - no lock figure there
      - The floor is taken as flat within 0.5%.
      - make crossings, pytest
+   * - S2
+     - Step overshoot was 16.1% there, where the integral gain peaks.
+     - step_overshoot missed
+     - R_Z doubled, zero nearer crossover: 10.6%.
+     - make crossings, make loop-gain

@@ -13,6 +13,8 @@ BENCHES = ["buffer_loop", "startup", "vco_temp", "bias_loops", "mismatch", "lock
 NUMBER = r"-?\d+(?:\.\d*)?(?:e[-+]?\d+)?"
 FIGURE = re.compile(rf"^([A-Za-z_]\w*)=({NUMBER}(?:\.\.{NUMBER})?(?:\(sigma {NUMBER}\))?)$")
 ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
+MORE = re.compile(r"^(.*) and (\d+) more$")
+COMMAND_FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 EXTRACTED = re.compile(r"^\* (\w+), extracted by", re.MULTILINE)
 
 
@@ -68,10 +70,15 @@ def read_run(runs, bench, crossing):
         line = line.strip()
         match = head.match(line)
         if match:
-            items = match[1].split(", ")
-            parsed = [FIGURE.match(item) for item in items]
+            summary, left_out = match[1], 0
+            more = MORE.match(summary)
+            if more:
+                summary, left_out = more[1], int(more[2])
+            parsed = [FIGURE.match(item) for item in summary.split(", ")]
             if all(parsed):
                 run.figures.update((item[1], item[2]) for item in parsed)
+                if left_out:
+                    run.figures.update(left_out_figures(runs, run, left_out))
             else:
                 run.problems.append(match[1])
             continue
@@ -103,6 +110,21 @@ def read_run(runs, bench, crossing):
     if run.figures and not run.netlist:
         run.problems.append("the log does not say which netlist was simulated")
     return run
+
+
+def left_out_figures(runs, run, count):
+    """The figures that signoff sim's summary line left out ("and N more"), from the command
+    bench's own log in the run folder. Anything but exactly N new figures is a problem of the run."""
+    log = Path(runs) / f"{run.bench}.{run.crossing}" / "spec" / run.bench / run.crossing / "command.log"
+    if not log.exists():
+        run.problems.append(f"signoff sim left out {count} figures and there is no {log}")
+        return {}
+    found = {name: value for name, value in COMMAND_FIGURE.findall(log.read_text(errors="replace"))
+             if name not in run.figures}
+    if len(found) != count:
+        run.problems.append(f"signoff sim left out {count} figures and {log} holds {len(found)} others")
+        return {}
+    return found
 
 
 def table(header, rows):
@@ -142,7 +164,10 @@ failure.
 The vco_temp bench sets its own temperatures, so at a crossing it takes only
 process, supply and passives from it. With so few samples the mismatch row
 only shows that the bench works at a crossing. slow_cold_wcs is the slow_cold
-corner of CI, run again beside the others.
+corner of CI, run again beside the others. fast_cold_high_bcs puts fast
+transistors and bcs passives at the top of the supply and cold, where the
+loop's integral gain peaks. signoff sim prints only the first figures of the
+lock command, and the rest are read from the command's log in its run folder.
 """)
 
     out.append("Crossings run\n-------------\n")

@@ -145,3 +145,42 @@ def test_a_cell_file_without_extraction_leaves_the_schematic(tmp_path):
     cells = copy_run(tmp_path, "buffer_loop", "slow_cold_bcs")
     cells.write_text("* The cells of bench buffer_loop\n.subckt buffer VDD VSS IN OUT IB\n")
     assert crossings.read_run(tmp_path, "buffer_loop", "slow_cold_bcs").netlist == "schematic"
+
+
+def test_figures_left_out_of_the_summary_come_from_the_command_log():
+    run = crossings.read_run(CASES, "lock", "fast_cold_high_bcs")
+    assert not run.failed
+    assert run.figures == {"f_locked_mhz": "16.002", "t_lock_us": "4.0001", "overshoot_pct": "10.567",
+                           "model_f_locked_mhz": "15.9989", "model_error_pct": "-0.0161394"}
+
+
+def copy_lock_run(tmp_path):
+    shutil.copytree(CASES / "lock.fast_cold_high_bcs", tmp_path / "lock.fast_cold_high_bcs")
+    for suffix in ("log", "status"):
+        shutil.copy(CASES / f"lock.fast_cold_high_bcs.{suffix}", tmp_path / f"lock.fast_cold_high_bcs.{suffix}")
+    return tmp_path / "lock.fast_cold_high_bcs" / "spec" / "lock" / "fast_cold_high_bcs" / "command.log"
+
+
+def test_left_out_figures_without_the_command_log_fail(tmp_path):
+    copy_lock_run(tmp_path).unlink()
+    run = crossings.read_run(tmp_path, "lock", "fast_cold_high_bcs")
+    assert run.failed
+    assert "left out 2 figures and there is no" in run.problems[0]
+
+
+@pytest.mark.parametrize("extra", ["", "model_error_pct = -0.0161394\n", "vctrl_locked_v = 0.36882\n"])
+def test_left_out_figures_must_match_the_count(tmp_path, extra):
+    log = copy_lock_run(tmp_path)
+    lines = log.read_text().splitlines(keepends=True)
+    log.write_text("".join(lines[:3]) + extra + ("model_f_locked_mhz = 15.9989\nmodel_error_pct = -0.0161394\n"
+                                                   if extra.startswith("vctrl") else ""))
+    run = crossings.read_run(tmp_path, "lock", "fast_cold_high_bcs")
+    assert run.failed
+    assert "left out 2 figures" in run.problems[0]
+
+
+def test_a_garbled_count_fails(tmp_path):
+    copy_lock_run(tmp_path)
+    summary = tmp_path / "lock.fast_cold_high_bcs.log"
+    summary.write_text(summary.read_text().replace("and 2 more", "and two more"))
+    assert crossings.read_run(tmp_path, "lock", "fast_cold_high_bcs").failed
