@@ -126,7 +126,7 @@ VCTRL sits at VSS, so the VCO runs at its floor frequency, and both hold
 capacitors sit at VDD. The first error after release therefore reads "too
 slow" and VCTRL starts to rise at FVC A's first share. In the lock bench RST_N
 is released at 100 ns with the supply already up and REF starts at 0.5 us.
-From 5.5 to 7.0 us on, depending on the corner, every REF period's mean stays
+From 4.0 to 5.0 us on, depending on the corner, every REF period's mean stays
 within 1% of the locked frequency. A power-up
 with RST_N tied high has not been simulated, and nothing defines the logic's
 state in that case.
@@ -146,16 +146,16 @@ logic's core runs as events with the corner's gate delays.
    * - Run
      - What was run
    * - CI
-     - ``.ci/run`` on a clean clone of commit d180aca, which runs ``signoff run`` on both configurations
+     - ``.ci/run`` on a clean clone of commit 04e1f28, which runs ``signoff run`` on both configurations
    * - CLK
      - The lock command's own CLK figures in the CI run, measured on the lock table (lock.csv)
    * - crossings
-     - ``make crossings`` on commit 7f3883c, whose analog circuits are those of the CI run, with
-       the logic as transistors (Crossings page)
+     - ``make crossings`` on commit 04e1f28, whose circuits are those of the CI run, with the
+       logic's core as events as in CI (Crossings page)
    * - lock-duty
-     - ``make lock-duty`` on commit 425e518, whose circuits and logic are those of the CI run
+     - ``make lock-duty`` on commit 04e1f28
    * - fvc-curve
-     - ``make fvc-curve`` on commit d180aca: the fvc bench with FVC B's period swept at the
+     - ``make fvc-curve`` on commit 04e1f28: the fvc bench with FVC B's period swept at the
        three corners
 
 Both configurations ended SIGNOFF PASS in the CI run, with every row met and
@@ -165,9 +165,9 @@ Electrical characteristics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Min, typ and max are taken over the three corners, and typ is tt. The
-crossings column gives the range over the four crossings (slow_cold_bcs,
-slow_cold_wcs, fast_hot_low_bcs and fast_hot_low_wcs). Rows marked tt bind
-at the typical corner only.
+crossings column gives the range over the five crossings (slow_cold_bcs,
+slow_cold_wcs, fast_hot_low_bcs, fast_hot_low_wcs and fast_cold_high_bcs).
+Rows marked tt bind at the typical corner only.
 
 .. list-table::
    :header-rows: 1
@@ -180,39 +180,39 @@ at the typical corner only.
      - Crossings
      - Run, netlist
    * - Locked frequency, mean from 10 to 11 us (MHz)
-     - 15.992
-     - 15.992
+     - 15.990
+     - 15.990
      - 16.006
      - 15.76 to 16.24
-     - 15.995 to 16.055
+     - 15.988 to 16.023
      - CI, extracted pair
    * - Lock time from a grounded VCTRL to within 1% (us)
-     - 5.5
-     - 6.0
-     - 7.0
+     - 4.0
+     - 5.0
+     - 5.0
      - 10
-     - 4.5 to 9.0
+     - 4.0 to 7.0
      - CI, extracted pair
    * - Overshoot after a +2% REF step (%)
-     - 0.32
-     - 0.91
-     - 0.91
+     - 0.27
+     - 1.95
+     - 1.95
      - 15
-     - 0.34 to 8.64
+     - 0.03 to 10.57
      - CI, extracted pair
    * - Supply current while locked (uA)
      - 130.4
      - 168.7
      - 236.5
      - 600, tt
-     - 130.2 to 217.0
+     - 130.4 to 217.4
      - CI, extracted pair
    * - VDD minus locked VCTRL (V)
      - 0.41
      - 0.69
      - 0.97
      - 0.35 (own row)
-     - 0.41 to 0.76
+     - 0.41 to 0.95
      - CI, extracted pair
    * - Locked FVC output VA (V)
      - 0.582
@@ -233,7 +233,7 @@ at the typical corner only.
      - 2.16
      - 2.19
      - 5
-     - 2.02 to 2.77
+     - 1.69 to 2.77
      - CI, schematic
    * - Mismatch error, mean +-3 sigma of 30 samples (%)
      -
@@ -251,30 +251,29 @@ at the typical corner only.
      - CI, schematic
    * - Locked drift against 27 C, worst of -40 and 125 C (%)
      -
-     - -0.118 at 125 C
+     - +0.055 at -40 C
      -
      - +-1, tt, stretch
      - not run
      - CI, extracted pair
    * - Model against transistors, locked frequency (%)
-     - -0.170
-     - +0.008
-     - +0.018
+     - -0.161
+     - +0.024
+     - +0.024
      - +-0.5
-     - not run
+     - -0.284 to +0.023
      - CI, model against extracted pair
    * - Frequency noise from 1 kHz to 1 MHz, estimate (Hz rms)
-     - 4,081
-     - 5,084
-     - 5,806
+     - 4,552
+     - 5,510
+     - 6,051
      - stretch, printed
      - not run
      - CI, model
 
 The supply current includes 2.3 to 4.6 uA for the logic's core, which the
-events do not draw, taken from the phases bench on transistors. At the
-crossings the lock deck ran with the whole logic as transistors, so its
-current is that of the whole IP as well. The crossings' mismatch bench ran
+events do not draw, taken from the phases bench on transistors, at the
+crossings as at the corners. The crossings' mismatch bench ran
 three samples only, which shows that the bench works there and gives no
 spread. Two crossings miss the free-running drift row, which binds at tt only
 (-8.58% at slow_cold_bcs and -4.13% at fast_hot_low_bcs). The loop removes
@@ -399,8 +398,8 @@ analysis and its devices are silent in a transient. The model bench takes the
 amplifier's input noise, both buffers' noise and both FVCs' sampled noise from
 .noise runs at their operating points, adds them at the amplifier's input and
 carries them through the model's linearised loop to CLK. Integrated from
-1 kHz to 1 MHz this gives 5.1 kHz rms at tt, or 320 ppm of 16 MHz, and 4.1 and
-5.8 kHz at slow_cold and fast_hot (CI, model, with the extracted pair).
+1 kHz to 1 MHz this gives 5.5 kHz rms at tt, or 344 ppm of 16 MHz, and 4.6 and
+6.1 kHz at slow_cold and fast_hot (CI, model, with the extracted pair).
 
 REF duty cycle
 ~~~~~~~~~~~~~~
@@ -409,12 +408,12 @@ Each FVC charges from one rising edge of its clock to the next, so REF's duty
 cycle should not matter. The drawn pair, however, couples C1b's charging ramp
 into the node that C1a shares with the hold capacitor while REF is high
 (Design notes, Lock bench). The lock deck at tt with REF at 30% and 70% duty
-(run lock-duty, extracted pair) locked at 16.070 and 15.920 MHz, +0.48% and
--0.45% from the 50% run, with a lock time of 6.0 us, 0.44% and 1.06% of
+(run lock-duty, extracted pair) locked at 16.071 and 15.921 MHz, +0.51% and
+-0.43% from the 50% run, with a lock time of 5.0 us, 0.82% and 2.50% of
 overshoot and no phase error. The model bench's FVC block runs at the same
 duties put the error at +0.41% and -0.44% (CI, model with the extracted pair).
 Both cases sit inside the 1.5% of the locked-frequency row. The model in the
-lock command takes its FVC figures at 50% duty, so it reads -0.47% and +0.46%
+lock command takes its FVC figures at 50% duty, so it reads -0.48% and +0.46%
 from the transistors in those two runs, inside the 0.5% of model_agreement,
 which binds at 50% duty only.
 

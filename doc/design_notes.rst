@@ -432,7 +432,9 @@ Step overshoot at the top of the supply
    sits 0.25% or more below 16 MHz and still moving. R_Z is now twice as
    long (about 38 kohm at tt). At the three corners and the other crossings
    the loop then locked in 4.0 to 6.5 us with 0.27 to 4.9% overshoot, so the
-   plan's loop budget (8 us, 12%) holds at every corner and crossing.
+   plan's loop budget (8 us, 12%) holds at every corner and crossing. The
+   noise estimate rose from 5.1 to 5.5 kHz rms at tt, because the
+   proportional path carries more of the input noise to VCTRL.
 
 Search for 16 MHz stopped at the top of the supply
    make loop-gain at ff, 1.32 V, -40 C with bcs passives stopped with
@@ -1043,15 +1045,15 @@ Noise estimate
 
 The model's circuit fault
    tests/faults/c_int_side.patch draws C_INT with half its side, a quarter of
-   its area. The model bench then reads 45.7% overshoot at fast_hot (signoff
-   sim on a patched copy) against the own row's 15%, while the nominal model
-   gives 0.63%.
+   its area. In CI on commit 04e1f28 the patched model bench reads 36.2 to
+   57.7% overshoot over the three corners against the own row's 15%, while
+   the nominal model gives 0.55 to 0.97%.
 
 REF duty against the model
    The model's FVC figures come from block runs at 50% REF duty. In the lock
-   deck at tt with REF at 30% and 70% duty (make lock-duty on commit 425e518)
-   the transistors locked at 16.070 and 15.920 MHz while the model stayed at
-   15.993 MHz, so lock.model_error_pct read -0.47% and +0.46%, close to the
+   deck at tt with REF at 30% and 70% duty (make lock-duty on commit 04e1f28)
+   the transistors locked at 16.071 and 15.921 MHz while the model stayed at
+   15.994 MHz, so lock.model_error_pct read -0.48% and +0.46%, close to the
    0.5% of model_agreement, which binds at 50% duty only. The duty error
    itself is the drawn pair's (lock_duty_error in signoff/pending). Not
    fixed: an FVC block run at the lock run's own duty would carry it into the

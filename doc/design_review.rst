@@ -163,7 +163,7 @@ The status column says what has been built against each finding so far.
      - Profiled against the solver settings (see the design notes). Most
        points are picosecond steps after each CLK edge, and the logic's kit
        cells are most of the device load. With the logic's core as events a
-       run took 30 min, and 10 min on the present CI machine with the same
+       run took 30 min, and 12 to 13 min on the present CI machine with the same
        time points, so it meets 20 min through the machine alone.
      - lock.cpu_min of every lock run, CI's time (README)
    * - V7
@@ -180,9 +180,9 @@ The status column says what has been built against each finding so far.
        slow_cold_bcs and locked at 8.5 us at fast_hot_low_wcs. When I_C was
        raised by 8% for the FVC level, the tail went to a sixth of IB_EA so
        that Gm times the level stayed put (1.17:1 and 2.34:1); the lock deck
-       gives 8.6% at slow_cold_bcs and locks at 9.0 us at fast_hot_low_wcs,
-       so the margin at the low-gain end is not reached (signoff/pending,
-       loop_gain_spread).
+       gave 8.6% at slow_cold_bcs and locked at 9.0 us at fast_hot_low_wcs.
+       With R_Z doubled (S2) it gives 4.9% and 7.0 us there, inside the
+       plan's 12% and 8 us at every corner and crossing.
      - make loop-gain, and the lock deck at the crossings (doc/crossings.rst)
    * - F1
      - The SC reference passes no charge in .op, .dc and .ac, so IB_EA is zero

@@ -48,7 +48,7 @@ The FVC pair is drawn (doc/fvc_pair_layout.png), and every loop bench simulates
 its extraction (capacitance only) beside the other blocks' schematics, which
 carry estimated wire loads. In the lock runs the logic's pin cells are
 transistors and its core runs as events with the corner's SDF delays. The
-figures below come from `.ci/run` on a clean clone of commit d180aca with an
+figures below come from `.ci/run` on a clean clone of commit 04e1f28 with an
 empty HOME, and the lock figures are measured from the waveforms by the lock
 command (`fll/lock_run.py`, with `fll/lock.py`). Figures marked model come from
 the loop model (`fll/model.py`) with parameters from block runs made in the same
@@ -56,15 +56,15 @@ command at the same corner.
 
 | Row (limit) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| locked_frequency (15.76 to 16.24 MHz), extracted pair | 15.992 MHz | 15.995 MHz | 16.006 MHz |
-| lock_time (at most 10 us) | 6.0 us | 7.0 us | 5.5 us |
-| step_overshoot (at most 15%) | 0.91% | 0.32% | 0.45% |
+| locked_frequency (15.76 to 16.24 MHz), extracted pair | 15.990 MHz | 15.996 MHz | 16.006 MHz |
+| lock_time (at most 10 us) | 5.0 us | 4.0 us | 4.5 us |
+| step_overshoot (at most 15%) | 1.95% | 0.27% | 0.96% |
 | supply_current (at most 600 uA, tt): loop + logic core | 168.7 uA (166.0 + 2.7) | | |
-| model_agreement (within 0.5%): model against transistors, same command | +0.008% | +0.018% | -0.170% |
-| locked frequency, model | 15.993 MHz | 15.998 MHz | 15.979 MHz |
-| model_lock_time (at most 10 us, own row), model | 5.5 us | 5.5 us | 4.5 us |
-| model_step_overshoot (at most 15%, own row), model | 0.21% | 0.75% | 0.63% |
-| frequency_noise (stretch), 1 kHz to 1 MHz, model estimate from .noise | 5.08 kHz rms | 4.08 kHz rms | 5.81 kHz rms |
+| model_agreement (within 0.5%): model against transistors, same command | +0.024% | -0.014% | -0.161% |
+| locked frequency, model | 15.994 MHz | 15.994 MHz | 15.980 MHz |
+| model_lock_time (at most 10 us, own row), model | 4.0 us | 5.0 us | 4.5 us |
+| model_step_overshoot (at most 15%, own row), model | 0.55% | 0.97% | 0.84% |
+| frequency_noise (stretch), 1 kHz to 1 MHz, model estimate from .noise | 5.51 kHz rms | 4.55 kHz rms | 6.05 kHz rms |
 | vctrl_headroom (at least 0.35 V, own row) | 0.69 V | 0.41 V | 0.97 V |
 | lock_phase_errors (none, own row) | 0 | 0 | 0 |
 | phases gaps, share to reset and reset to share (at least 0.3 ns, own rows, transistor logic) | 0.79, 0.75 ns | 1.04, 0.96 ns | 0.71, 0.69 ns |
@@ -100,8 +100,8 @@ untrimmed error on its own. At tt (same run) it reads:
 The droop is shared by both FVCs and cancels at lock, and the duty figures hold
 only for a reference away from 50%, so neither is in the total. The lock deck
 itself, at tt with REF at 30% and 70% duty (`make lock-duty` on commit
-425e518, whose circuits are those of the CI run), locked at 16.070 and
-15.920 MHz, +0.48% and -0.45% from the 50% run.
+04e1f28), locked at 16.071 and 15.921 MHz, +0.51% and -0.43% from the 50%
+run.
 
 The logic's own rows come from the same CI run. The self-checking bench ran
 in Icarus on the RTL and on the cell netlist with REF at 30, 50 and 70% duty
@@ -127,27 +127,29 @@ with the pair's extraction and the reference as its loads, and its core draws
 
 The stretch row locked_drift comes from the lock_drift command in the same CI
 run. It runs the unchanged lock deck at three temperatures as three ngspice
-processes side by side, which took 11.3 min of wall time.
+processes side by side, which took 14.0 min of wall time.
 
 | Temperature | Locked frequency | Drift against 27 C | Lock time | Phase errors | ngspice CPU | Time points |
 |---|---|---|---|---|---|---|
-| -40 C | 16.0002 MHz | +0.051% | 5.5 us | 0 | 9.9 min | 151,563 |
-| 27 C | 15.9921 MHz | | 6.0 us | 0 | 9.9 min | 150,669 |
-| 125 C | 15.9733 MHz | -0.118% | 3.5 us | 0 | 9.3 min | 141,209 |
+| -40 C | 15.9991 MHz | +0.055% | 4.5 us | 0 | 12.7 min | 152,591 |
+| 27 C | 15.9903 MHz | | 5.0 us | 0 | 12.6 min | 149,918 |
+| 125 C | 15.9939 MHz | +0.023% | 7.0 us | 0 | 12.0 min | 142,541 |
 
-The row reads the drift furthest from zero, -0.118%, against ±1%. The events
+The row reads the drift furthest from zero, +0.055%, against ±1%. The events
 take the typ Liberty delays (25 C) at all three temperatures, because that is
 the only Liberty corner of the tt process.
 
-In that run the lock runs took 10.1 (tt), 10.2 (slow_cold) and 9.7 (fast_hot)
-minutes of ngspice CPU, with 150,669, 149,055 and 143,298 time points, of which
-40,463, 39,345 and 36,800 were rejected, against the plan's 20 min. On the
-earlier design machine the lock runs of commit f6efe17 took 31.0, 31.1 and
-29.5 min with nearly the same time points (150,576, 148,909 and 143,506), so
-the CPU figures depend on the machine. The lock deck runs with a charge
-tolerance of 1 fC and a 0.5 ns step limit. A copy of the fast_hot run with the
-limit halved moved the locked frequency by -0.0002% and the overshoot by
--0.005 points.
+In that run the lock runs took 12.8 (tt), 12.7 (slow_cold) and 12.3 (fast_hot)
+minutes of ngspice CPU, with 149,918, 148,587 and 143,423 time points, of which
+40,209, 39,221 and 36,876 were rejected, against the plan's 20 min, with every
+core of the machine busy. On the earlier design machine the lock runs of
+commit f6efe17 took 31.0, 31.1 and 29.5 min with nearly the same time points
+(150,576, 148,909 and 143,506), so the CPU figures depend on the machine. The
+lock deck runs with a charge tolerance of 1 fC and a 0.5 ns step limit. With
+the limit halved, a copy of the fast_hot run of commit f6efe17 moved the
+locked frequency by -0.0002% and the overshoot by -0.005 points, and the lock
+command at fast_cold_high_bcs, where the overshoot is largest, moved them by
+-0.0006% and -0.04 points (hand copy of commit 04e1f28's tree).
 
 `signoff run signoff/fll.toml` ended SIGNOFF PASS, with 25 of 25 spec items
 met, and each of the three planted faults in its configuration was caught: a
@@ -157,20 +159,20 @@ from the divider's second bit, by the logic bench.
 `signoff run signoff/fvc_pair.toml` ended SIGNOFF PASS: no DRC error, an LVS
 match, 20,532 um2, and the fvc bench (extracted) at 0.610 V (tt), 0.591 V
 (slow_cold) and 0.584 V (fast_hot) for both FVCs; the planted layout fault (one
-capacitor unit in the wrong group) is caught by LVS. CI took 18.3 min wall and
-104.5 CPU-min on 8 cores, against 45 min and 150 CPU-min. CI on a clean clone
-of commit 8e7d72d, which folds the logic bench's and the flow's netlist checks
-into one and takes every level crossing from the lock measurement, gave the
-same figures and both SIGNOFF PASS, in 17.6 min wall and 101.4 CPU-min.
+capacitor unit in the wrong group) is caught by LVS. CI took 22.7 min wall and
+133.5 CPU-min on this machine's 8 cores (user and system time of `.ci/run`
+under `/usr/bin/time -v`), against 45 min and 150 CPU-min.
 
-The integral gain of the loop (`make loop-gain`, schematic blocks) is
-0.720 per us at tt and spreads 1.17:1 over the three corners and 2.34:1 over
-the crossings, against the plan's 2:1 and 3:1. At the four crossings
-(`make crossings` on commit 7f3883c, with the logic as transistors) the lock
-deck locked at 15.995 to 16.055 MHz, with the largest overshoot (8.6%) at
-slow_cold_bcs and the longest lock time (9.0 us) at fast_hot_low_wcs, where the
-gain is lowest. Every crossing run is recorded in doc/crossings.rst. What is not
-met yet is listed in `signoff/pending`, with its best figure.
+The integral gain of the loop (`make loop-gain` on commit 04e1f28, schematic
+blocks) is 0.719 per us at tt and spreads 1.17:1 over the three corners and
+2.79:1 over the five crossings, against the plan's 2:1 and 3:1. It peaks at
+fast_cold_high_bcs (ff, 1.32 V, -40 C, bcs passives) and is lowest at
+fast_hot_low_wcs. At the five crossings (`make crossings` on commit 04e1f28,
+core as events) the lock deck locked at 15.988 to 16.023 MHz in 4.0 to 7.0 us,
+with the largest overshoot (10.6%) at fast_cold_high_bcs, and the model agreed
+with the transistors within -0.284 to +0.023%. Every crossing run is recorded
+in doc/crossings.rst. What is not met yet is listed in `signoff/pending`, with
+its best figure.
 
 ![Lock runs at the three corners](doc/lock_corners.png)
 
