@@ -1067,9 +1067,9 @@ Flat VCO floor refused
    refused every step that did not rise, so the lock command stopped with
    "vco_curve: the frequency must rise with VCTRL" and printed no figure,
    although the transistor loop had locked at 15.9988 MHz with VCTRL at
-   0.369 V. At slow_cold the floor had passed only because its second step
-   happened to rise by 0.008%, and its first step reads 0.27% low because the
-   VCO is still settling after RST_N. The model now takes the leading points
+   0.369 V. At slow_cold the floor had passed only because its third step
+   happened to read 0.008% above its second, and its first step reads 0.27%
+   low because the VCO is still settling after RST_N. The model now takes the leading points
    within 0.5% of the first as one floor at their mean and asks the curve to
    rise at every step from there. A curve that falls above its floor, dips
    below it or stays flat throughout is still refused. The lock command at
