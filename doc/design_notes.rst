@@ -417,8 +417,8 @@ Step overshoot at the top of the supply
 
    R_Z was lengthened and the lock command run at both ends of the gain
    range (hand copies of the circuits, one thread a run). fast_hot_low_wcs
-   has the lowest gain, where the loop locked at 9.0 us and still read
-   16.055 MHz at 10 to 11 us before the change:
+   has the lowest gain, where the loop had locked at 9.0 us and still read
+   16.055 MHz at 10 to 11 us (make crossings on commit 7f3883c):
 
    - 1.5 times R_Z: 13.13% overshoot at the top, lock at 8.0 us at the low
      end (16.014 MHz);
@@ -439,8 +439,8 @@ Step overshoot at the top of the supply
 Search for 16 MHz stopped at the top of the supply
    make loop-gain at ff, 1.32 V, -40 C with bcs passives stopped with
    'timestep too small' in loop_gain_vco's first transient, and the secant
-   search then went on from stale values and took K_VCO at 0.6 V (23.4 MHz)
-   instead of at 16 MHz. The bench had the default charge tolerance, which the
+   search then went on from stale values and took K_VCO at 0.6 V, where the
+   VCO runs at 23.4 MHz, instead of at 16 MHz. The bench had the default charge tolerance, which the
    VCO's other benches had already left for the NaN across the latch flip
    (Lock bench, above). With chgtol = 1e-15 C it finds 16 MHz at 0.369 V and
    31.2 MHz/V there, and the other corners' figures did not move.
@@ -972,10 +972,10 @@ at every REF edge and B at every eighth VCO cycle. The buffers add their
 offsets, the amplifier's current is its measured curve against the input
 difference (slew boost and offset included) less its output conductance, and
 C_INT with R_Z integrates it within the measured output range. The VCO is its
-measured curve against VCTRL, with the floor taken as flat. Between REF edges we take 64 steps. The model's
-per-period means go through the lock bench's own measurement code
-(``lock.period_figures``), so its 10 to 11 us mean, lock time and overshoot are
-taken exactly as the transistors' are.
+measured curve against VCTRL, with the floor taken as flat. Between REF edges
+we take 64 steps. The model's per-period means go through the lock bench's
+own measurement code (``lock.period_figures``), so its 10 to 11 us mean, lock
+time and overshoot are taken exactly as the transistors' are.
 
 Every parameter comes from block runs at the same corner, through signoff's
 header and netlist (extracted pair, the other blocks schematic): model_fvc.sp
@@ -1069,9 +1069,9 @@ Flat VCO floor refused
    although the transistor loop had locked at 15.9988 MHz with VCTRL at
    0.369 V. At slow_cold the floor had passed only because its third step
    happened to read 0.008% above its second, and its first step reads 0.27%
-   low because the VCO is still settling after RST_N. The model now takes the leading points
-   within 0.5% of the first as one floor at their mean and asks the curve to
-   rise at every step from there. A curve that falls above its floor, dips
+   low because the VCO is still settling after RST_N. The model now takes
+   the leading points within 0.5% of the first as one floor at their mean
+   and asks the curve to rise at every step from there. A curve that falls above its floor, dips
    below it or stays flat throughout is still refused. The lock command at
    that crossing then gave 15.9985 MHz from the model against 15.9988 MHz on
    transistors (model_error_pct -0.002%).

@@ -168,12 +168,16 @@ def test_left_out_figures_without_the_command_log_fail(tmp_path):
     assert "left out 2 figures and there is no" in run.problems[0]
 
 
-@pytest.mark.parametrize("extra", ["", "model_error_pct = -0.0161394\n", "vctrl_locked_v = 0.36882\n"])
-def test_left_out_figures_must_match_the_count(tmp_path, extra):
-    log = copy_lock_run(tmp_path)
-    lines = log.read_text().splitlines(keepends=True)
-    log.write_text("".join(lines[:3]) + extra + ("model_f_locked_mhz = 15.9989\nmodel_error_pct = -0.0161394\n"
-                                                   if extra.startswith("vctrl") else ""))
+SUMMARY_FIGURES = "f_locked_mhz = 16.0015\nt_lock_us = 4.0001\novershoot_pct = 10.5674\n"
+
+
+@pytest.mark.parametrize("others", [
+    "",
+    "model_error_pct = -0.0161394\n",
+    "model_f_locked_mhz = 15.9989\nmodel_error_pct = -0.0161394\nvctrl_locked_v = 0.36882\n",
+])
+def test_left_out_figures_must_match_the_count(tmp_path, others):
+    copy_lock_run(tmp_path).write_text(SUMMARY_FIGURES + others)
     run = crossings.read_run(tmp_path, "lock", "fast_cold_high_bcs")
     assert run.failed
     assert "left out 2 figures" in run.problems[0]
