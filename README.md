@@ -161,7 +161,9 @@ match, 20,532 um2, and the fvc bench (extracted) at 0.610 V (tt), 0.591 V
 (slow_cold) and 0.584 V (fast_hot) for both FVCs; the planted layout fault (one
 capacitor unit in the wrong group) is caught by LVS. CI took 22.7 min wall and
 133.5 CPU-min on this machine's 8 cores (user and system time of `.ci/run`
-under `/usr/bin/time -v`), against 45 min and 150 CPU-min.
+under `/usr/bin/time -v`), against 45 min and 150 CPU-min. CI on a clean clone
+of commit 9e277eb, whose later commits change documents and one test, gave the
+same figures and both SIGNOFF PASS, in 22.4 min wall and 134.7 CPU-min.
 
 The integral gain of the loop (`make loop-gain` on commit 04e1f28, schematic
 blocks) is 0.719 per us at tt and spreads 1.17:1 over the three corners and
